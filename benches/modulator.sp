@@ -1,0 +1,59 @@
+IBADS modulator: supply ramp, start-up and 256 clocks at a DC input
+.include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+.include $ROOT/spice/ibads.spice
+
+.param period=390.625n
+.param ramp=10u
+.param rangeb=0
+
+* SUPPLY
+* Only VDD counts for power; the clock, input and reference drivers are separate sources.
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* INPUTS AND REFERENCES
+* The front end and the reference share the supply, so they rise with it.
+bup supply_share 0 v = min(1, v(vdd) / {vdd})
+bip inp_src 0 v = ({vcm} + {vin}/2) * v(supply_share)
+bin inn_src 0 v = ({vcm} - {vin}/2) * v(supply_share)
+rip inp_src inp 1k
+rin inn_src inn 1k
+brp refp_src 0 v = 1.3 * v(supply_share)
+brn refn_src 0 v = 0.5 * v(supply_share)
+rrp refp_src refp 500
+rrn refn_src refn 500
+
+* CLOCK
+* The driver's high level follows VDD through the ramp.
+vck ck_unit 0 pulse(0 1 0 1n 1n {period/2 - 1n} {period})
+bck clk_src 0 v = v(ck_unit) * v(vdd)
+rck clk_src clk 50
+
+* RANGE AND TRIM, CODE 16
+brg range_src 0 v = {rangeb} * v(vdd)
+rrg range_src range 1k
+rt4 vdd trim4 1k
+rt3 trim3 0 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+* RUN PARAMETERS, RECORDED FOR THE FIGURES
+bpvin par_vin 0 v = {vin}
+bprange par_range 0 v = {rangeb}
+bpramp par_ramp 0 v = {ramp}
+
+xdut vdd 0 inp inn refp refn clk range trim4 trim3 trim2 trim1 trim0 bs ibads
+cbs bs 0 20f
+
+.save v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
+.options method=gear maxord=2
+.control
+set num_threads=1
+tran 1n 130.5u 0 10n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata modulator.dat v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
+.endc
+.end

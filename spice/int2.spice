@@ -1,0 +1,104 @@
+* second integrator
+.subckt int2 VDD VSS X1P X1N REFP REFN VCM P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB RST RSTB
++ X2P X2N
+
+* SAMPLING, CS2 = CF2 / 5
+xcsp0 L2P RP2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp1 L2P RP2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp2 L2P RP2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp3 L2P RP2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn0 L2N RP2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn1 L2N RP2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn2 L2N RP2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn3 L2N RP2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xsip X1P L2P P1 P1B VDD VSS tg
+xsin X1N L2N P1 P1B VDD VSS tg
+xscp L2P VCM P2A P2AB VDD VSS tg
+xscn L2N VCM P2A P2AB VDD VSS tg
+
+* DAC, CR2 = CF2 / 20
+xcrp0 CR2LP RP2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcrn0 CR2LN RP2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdpp CR2LP REFN DP DPB VDD VSS tg
+xdpn CR2LN REFP DP DPB VDD VSS tg
+xdnp CR2LP REFP DN DNB VDD VSS tg
+xdnn CR2LN REFN DN DNB VDD VSS tg
+xdcp CR2LP VCM P2A P2AB VDD VSS tg
+xdcn CR2LN VCM P2A P2AB VDD VSS tg
+
+* FLOATING SHORT AND TRANSFER
+xshort RP2P RP2N P1E P1EB VDD VSS tgd
+xtp RP2P SUM2P P2 P2B VDD VSS tgd
+xtn RP2N SUM2N P2 P2B VDD VSS tgd
+
+* FEEDBACK CAPACITORS, CF2 = 1.0 PF
+xcfp0 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp1 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp2 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp3 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp4 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp5 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp6 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp7 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp8 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp9 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp10 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp11 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp12 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp13 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp14 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp15 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp16 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp17 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp18 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp19 SUM2P X2P sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn0 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn1 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn2 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn3 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn4 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn5 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn6 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn7 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn8 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn9 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn10 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn11 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn12 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn13 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn14 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn15 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn16 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn17 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn18 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn19 SUM2N X2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* COMMON-MODE REFRESH
+xcmp0 CM2P VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcmn0 CM2N VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcmvp CM2P VCM P2 P2B VDD VSS tgd
+xcmvn CM2N VCM P2 P2B VDD VSS tgd
+xcmsp CM2P SUM2P P1 P1B VDD VSS tgd
+xcmsn CM2N SUM2N P1 P1B VDD VSS tgd
+
+* RESET
+xrfp SUM2P X2P RST RSTB VDD VSS tgd
+xrfn SUM2N X2N RST RSTB VDD VSS tgd
+xrsp SUM2P VCM RST RSTB VDD VSS tgd
+xrsn SUM2N VCM RST RSTB VDD VSS tgd
+xrrp RP2P VCM RST RSTB VDD VSS tgd
+xrrn RP2N VCM RST RSTB VDD VSS tgd
+
+* AMPLIFIER
+xamp VDD VSS SUM2P SUM2N X2N X2P X2N X2P amp2
+
+* WIRE LOAD ESTIMATES
+cwsp SUM2P VSS 20f
+cwsn SUM2N VSS 20f
+cwrp RP2P VSS 20f
+cwrn RP2N VSS 20f
+cwlp L2P VSS 15f
+cwln L2N VSS 15f
+cwop X2P VSS 20f
+cwon X2N VSS 20f
+.ends int2

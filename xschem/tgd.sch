@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -1000 -2000 0 0 {name=p1 lab=A}
+C {devices/iopin.sym} -1000 -1980 0 0 {name=p2 lab=B}
+C {devices/ipin.sym} -1000 -1960 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} -1000 -1940 0 0 {name=p4 lab=ENB}
+C {devices/iopin.sym} -1000 -1920 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -1000 -1900 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=A}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=B}
+C {devices/lab_pin.sym} -20 0 0 1 {name=l3 lab=EN}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 0 0 0 {name=M2 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 140 -30 0 1 {name=l5 lab=B}
+C {devices/lab_pin.sym} 140 30 0 1 {name=l6 lab=A}
+C {devices/lab_pin.sym} 100 0 0 1 {name=l7 lab=ENB}
+C {devices/lab_pin.sym} 140 0 0 1 {name=l8 lab=VDD}
+T {lvt: 5.9 kohm at 0.8 V at ss_cold (standard devices: 1 Mohm um); pfet 2x wide, L = 0.35 its minimum} -40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M3 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 lab=B}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l10 lab=B}
+C {devices/lab_pin.sym} 280 0 0 1 {name=l11 lab=ENB}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=M4 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l13 lab=B}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l14 lab=B}
+C {devices/lab_pin.sym} 400 0 0 1 {name=l15 lab=EN}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l16 lab=VDD}
+T {half-size dummies on side B, opposite phase: cancel the charge injected there} 260 60 0 0 0.2 0.2 {}

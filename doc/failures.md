@@ -1,0 +1,76 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Amplifiers and vcmgen
+
+- **Cascode gates 0.3-0.5 V off, no output swing.** A source-follower level shift moves a gate
+  by about Vth (0.45-0.6 V), while the cascodes need 0.1-0.2 V above the input device's Vdsat.
+  Fix: a diode-over-triode stack referenced to the degeneration node (XN, XP) sets NCAS and PCAS.
+- **Bias chain with a current source at each end put PCAS at 1.2 V.** Two current sources in
+  series leave the middle node undefined. Fix: a low-impedance diode stack.
+- **Cross-gated chain loads found a zero-current operating point.** Fix: the loads are gated from
+  SENP/SENN.
+- **First amp1 cut had gm = 35 uS at ss_cold (2.8 tau in P2).** Too little current for the
+  settling budget. Fix: wider input and degeneration devices; amp1 then ran at 12.9 uA at tt.
+- **Large steps slewed at ss_cold (1.9 % error at 175 ns for a 0.4 V left-plate step).** The
+  degeneration that gives -13 dB of common-mode gain also caps the output current, so the stage
+  is class A. Fix: amp1 scaled by 1.3 (16.8 uA at tt); the large-step error is now 0.3 %.
+- **Gain at ff_hot was 40-42 dB.** The P cascode left saturation at +0.2 V of swing. Fix: VCM is
+  set 35-105 mV above the output common mode by a weaker N degeneration in vcmgen, and the
+  cascodes are 1 um long.
+- **Skewing vcmgen through its input width moved VCM by 3 mV only.** The degeneration devices set
+  the trip point. Fix: skew the degeneration devices instead.
+- **Scaled replica devices had no model bin.** Widths under 0.42 um have no lvt model. Fix: scale
+  by length.
+- **No -3 dB point for tau.** Capacitive feed-through flattens the closed-loop response near
+  -10 dB. Fix: tau from the step response, (t95 - t50) / ln 10.
+- **A 601-point DC sweep took 45 s under the sign-off command.** With `ngbehavior=hsa` every sweep
+  point starts with gmin stepping. Fix: 61 points.
+
+## Switches, capacitor bank and trim decoder
+
+- **Standard-threshold switches are nearly off at mid-rail at ss_cold.** At 1.62 V and -40 C the
+  two thresholds with body effect exceed the supply: about 240 kohm for the unit gate at 0.8 V.
+  Fix: lvt devices in `tg`, `tgd` and the bank's switches (pfet_01v8_lvt at its minimum length of
+  0.35 um).
+- **Cs_A unit of 4.84 um simulated 49.80 fF, not 50.0 fF.** The hand formula ignored the kit's
+  width offset. Fix: 4.86 um, which makes Cs_A exactly 19 trim units.
+- **The trim decoder bench reported 0 errors falsely.** ngspice's control language read `<` and
+  `>` as redirection and wrote a file. Fix: `lt`, `gt`, `ge`, and a run with a wrong comparison
+  that must report errors.
+- **Measures of deselected cells found no crossing in range A.** Fix: only selected cells are
+  measured.
+- **An lvt nfet cannot hold a deselected trim unit at VCM at ss_cold.** With VCM at 0.95 V it
+  measured 18.4 Mohm (49 ns with 2.64 fF), because the gate drive is 0.67 V and the raised
+  source lifts the threshold. Fix: one minimum lvt pfet per unit, gate on Sk, worst 343 kohm
+  (0.9 ns) over VCM 0.75-0.95 V.
+- **First compact decoder gave 556 decode errors.** Internal stack nodes of different gates
+  shared names and were shorted. Fix: one node numbering per schematic.
+
+## Comparator, latch, clock generator, reference selector, power-on reset
+
+- **Clock generator stuck with both phases low.** The feedback path was a NOR and two inverters,
+  so it gave NOR, not OR. Fix: three inverters after the feedback NOR.
+- **P2, P1E and P1D inverted.** Their cores are active low and a two-inverter buffer kept that.
+  Fix: true line after one inverter, complement after the second.
+- **Gaps and leads of 0.1-1.2 ns with a 1.8-3x spread over corners.** Minimum-length delay
+  chains. Fix: long-channel chains (L = 0.9-3 um), tuned per chain.
+- **The comparator decided -1 mV as positive at tt.** Its outputs were loaded unequally by latch
+  gates of 0.84 and 1.26 um. Fix: equal gates on SB and RB.
+- **Power-on reset released 7.5-24.7 us after the ramp, and ss_cold aborted at L = 20 um.** The
+  saturated pfet_01v8 charging current spread 3x over corners, and at L = 20 um the ss model
+  check reports a negative Pclm. Fix: an lvt stack of 10 um devices and a detector that trips near
+  VDD - |Vtp|. The release now spans 2.0-5.4 us, see the datasheet.
+
+## Loop and modulator
+
+- **Integrator outputs beyond 0.4 V inside the input range.** With a1 = b1 = a2 = 1/6 and
+  b2 = 1/2, the loop equations give s2 = 1.27 V at 0.9 of full scale (0.60 V at 0.8), which
+  amp2 cannot deliver. Fix: a1 = b1 = 1/8, a2 = 1/20, b2 = 1/5 (same NTF), so Cf1 = 8 Cs_A =
+  4.0 pF, Cs2 = 0.2 pF, Cr2 = 0.05 pF, Cf2 = 1.0 pF. Both outputs then stay within 0.38 V
+  up to 0.9 of full scale.
+- **A whole-modulator run took over 30 minutes on one thread.** The static trim decoder (422
+  devices) was 40 % of the equations, each kit FET carrying three body nodes. Fix: the decoder
+  was rebuilt from a pre-decode and one AOI21 per line (278 devices), and each trim unit's hold
+  gate became a single pfet (capbank1 from 264 to 202 devices).
