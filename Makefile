@@ -27,7 +27,7 @@ test: netlists unit signoff
 
 # Both half-scale points at the typical corner; each prints its bitstream mean.
 demo: netlists
-	signoff sim signoff/ibads.toml modulator --corner tt
+	signoff sim signoff/ibads.toml modulator --corner tt --at vin=-0.4,0.4 --out build/signoff/demo
 
 clean:
 	rm -rf build

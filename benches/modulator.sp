@@ -47,13 +47,14 @@ xdut vdd 0 inp inn refp refn clk range trim4 trim3 trim2 trim1 trim0 bs ibads
 cbs bs 0 20f
 
 .save v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
+* Gear keeps the supply current free of the trapezoidal rule's ringing.
 .options method=gear maxord=2
 .control
 set num_threads=1
 tran 1n 130.5u 0 10n
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata modulator.dat v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
 .endc
 .end

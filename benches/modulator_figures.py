@@ -41,10 +41,12 @@ def load(path):
                            f"for {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds values that are not numbers")
-    columns = {name: data[:, index] for index, name in enumerate(header)}
-    if np.any(np.diff(columns["time"]) <= 0):
+    time = data[:, 0]
+    if header[0] != "time" or np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time does not increase")
-    return columns
+    # Steps shorter than the printed precision repeat a time; the later row is kept.
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: data[keep, index] for index, name in enumerate(header)}
 
 
 def crossings(time, signal, level, rising):

@@ -208,6 +208,31 @@ def test_file_round_trip(tmp_path):
     assert abs(mf.figures(mf.load(str(path)))["mean_error_pct"]) < 1.0
 
 
+def test_repeated_time_keeps_the_later_row(tmp_path):
+    columns = synthetic_run(tracking_decisions(340, 0.5), vin=0.4)
+    names = list(mf.COLUMNS)
+    data = np.column_stack([columns[name] for name in names])
+    data = np.insert(data, 5, data[5], axis=0)
+    data[6, names.index("v(bs)")] = 0.7
+    path = tmp_path / "modulator.dat"
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.12e")
+    loaded = mf.load(str(path))
+    assert len(loaded["time"]) == len(columns["time"])
+    assert loaded["v(bs)"][5] == pytest.approx(0.7)
+
+
+def test_time_running_backwards_fails(tmp_path):
+    columns = synthetic_run(tracking_decisions(340, 0.5), vin=0.4)
+    columns["time"] = columns["time"].copy()
+    columns["time"][10] = columns["time"][8]
+    path = tmp_path / "modulator.dat"
+    write(columns, path)
+    with pytest.raises(mf.MeasureError, match="does not increase"):
+        mf.load(str(path))
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(mf.MeasureError, match="no waveform file"):
         mf.load(str(tmp_path / "absent.dat"))

@@ -74,3 +74,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   devices) was 40 % of the equations, each kit FET carrying three body nodes. Fix: the decoder
   was rebuilt from a pre-decode and one AOI21 per line (278 devices), and each trim unit's hold
   gate became a single pfet (capbank1 from 264 to 202 devices).
+- **A looser truncation-error tolerance was not accurate enough.** With `trtol=20` a run took 13
+  instead of about 20 minutes, but at tt and +0.4 V the power figure moved from 51.0 to 55.5 uW
+  and the mean by one step of the 256-clock window. Fix: the default tolerance is kept.
+- **The figure script refused a waveform file whose time repeated.** At 7 printed digits,
+  steps under 10 ps near 100 us print the same time. Fix: 12 digits, and a repeated time keeps
+  the later row (time running backwards still fails).
