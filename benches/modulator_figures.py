@@ -175,10 +175,11 @@ def figures(columns):
         "startup_cm_mv": startup_cm_mv(rises, common_modes, start),
         "power_uw": mean_power_uw(time, supply, columns["i(vdd)"], window[0] - period / 2, end),
     }
+    # Near full scale a steady run of more than 16 equal values is normal, so an undecided
+    # start-up leaves toggle_us out, which fails any row that needs it, and keeps the rest.
     toggle = toggle_us(every_fall, all_bits, ramp_end)
-    if toggle is None:
-        raise MeasureError("the bitstream still holds one value at the end of the run")
-    result["toggle_us"] = toggle
+    if toggle is not None:
+        result["toggle_us"] = toggle
     return result
 
 
@@ -194,6 +195,9 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if "toggle_us" not in result:
+        print("modulator_figures: the bitstream still holds one value at the end of the run, "
+              "so toggle_us is not printed", file=sys.stderr)
     return 0
 
 

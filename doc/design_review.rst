@@ -82,7 +82,8 @@ Second round
      - Ccm joins only the amplifier gates in P1. The P2 switches isolate those from the right
        plates then, so the right plates keep their charge and the floating sampling holds.
      - Row ``mean_range_b`` (range B at input common modes of 0.6 and 1.2 V, ss_cold and
-       ff_hot, modulator bench).
+       ff_hot, modulator bench): within 0.8 % FS in three cases; ss_cold at 1.2 V reads
+       -26.6 % FS and stays open in ``signoff/pending``.
    * - S2. The phase margins were to be taken in the P2 network alone, with a load that P2 does
        not have. In P1 the feedback factor rises to about 0.87 and the load falls, so the
        crossover rises and the margin falls.
@@ -98,4 +99,5 @@ Second round
      - Coefficients rescaled to a1 = b1 = 1/8, a2 = 1/20, b2 = 1/5 (same NTF): Cf1 = 4.0 pF,
        Cs2 = 0.2 pF, Cr2 = 0.05 pF, Cf2 = 1.0 pF. The loop equations then keep s1 and s2 within
        0.38 V up to 0.9 of full scale.
-     - Row ``mean_near_full_scale`` (plus and minus 0.9 of full scale, modulator bench).
+     - Row ``mean_near_full_scale`` (plus and minus 0.9 of full scale, modulator bench,
+       every corner): within 1.5 % FS.

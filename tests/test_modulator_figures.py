@@ -193,10 +193,22 @@ def test_too_short_a_run_fails():
         mf.figures(columns)
 
 
-def test_stuck_bitstream_fails():
+def test_stuck_bitstream_gives_no_toggle_time():
     columns = synthetic_run([1] * 340, vin=0.4)
-    with pytest.raises(mf.MeasureError):
-        mf.figures(columns)
+    result = mf.figures(columns)
+    assert "toggle_us" not in result
+    assert result["mean_error_pct"] == pytest.approx(50.0)
+
+
+def test_command_omits_an_undecided_toggle_time(tmp_path):
+    write(synthetic_run([1] * 340, vin=0.4), tmp_path / "modulator.dat")
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "modulator_figures.py")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, script], env=env, capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "mean_error_pct = 50" in run.stdout
+    assert "toggle_us" not in run.stdout
+    assert "toggle_us is not printed" in run.stderr
 
 
 # files

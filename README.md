@@ -39,6 +39,26 @@ trim units selected by the code, so code 16 gives Cs_B = 2 Cs_A.
 
 RESULTS_TABLE
 
+## Design notes
+
+- Every switch is lvt. Standard-threshold gates are nearly off at mid-rail at ss_cold
+  (1.62 V, -40 C), where the unit transmission gate reads about 240 kohm at 0.8 V.
+- A deselected trim unit is held at VCM by one minimum lvt pfet driven by its select line;
+  Cs_X keeps a transmission gate for its hold. The trim decoder is a pre-decode of the upper and
+  lower bits followed by one AOI21 and one inverter per line.
+- Both amplifiers are the self-biased "new inverter" (Wang's dissertation, "Micro Power
+  Delta-Sigma Analog-to-Digital Converters based on Novel Self-Biased Inverter Amplifiers",
+  section V.B): shared source degeneration driven from the output common mode, lvt cascodes
+  biased by level-shifted replica stacks. The degeneration that gives -13 dB of common-mode gain
+  also caps the output current, so large steps slew; amp1 is sized for 0.4 % large-step error at
+  ss_cold. Its current spreads 3.1 times between tt (16.8 uA) and ss_cold (5.4 uA).
+- The common-mode refresh capacitor meets only the amplifier gates in P1, never the floating
+  right plates, so floating sampling keeps the input common mode away from the amplifier bias.
+- vcmgen is a replica half of amp1 with its input tied to its output; it sits 35-105 mV above the
+  amplifiers' output common mode, which gives the P cascodes their headroom at ff_hot.
+- The power-on reset releases 2.0 us (ff_hot) to 5.4 us (ss_cold) after the supply ramp. The plan
+  asked for 2 to 5 us; ss_cold is 0.4 us late and stands in `signoff/pending`.
+
 ## Running it
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with NumPy

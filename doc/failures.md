@@ -80,3 +80,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The figure script refused a waveform file whose time repeated.** At 7 printed digits,
   steps under 10 ps near 100 us print the same time. Fix: 12 digits, and a repeated time keeps
   the later row (time running backwards still fails).
+- **Range B at ss_cold with a 1.2 V input common mode reads -26.6 % of full scale.** The
+  integrators' output common modes start near 1.1 V after the reset and fall to 0.59 V within
+  30 us, while the refresh should hold them near VCM (0.76 V). The cause is not found yet; the
+  case stands in `signoff/pending`. The same range at 0.6 V, and at ff_hot at 0.6 and 1.2 V, is
+  within 0.8 % of full scale.
+- **The figure script gave no figure at 0.9 of full scale.** A steady run of 19 equal values is
+  normal there, and the start-up test treated it as a bitstream that never started. Fix: an
+  undecided start-up leaves only `toggle_us` out.
