@@ -37,7 +37,47 @@ trim units selected by the code, so code 16 gives Cs_B = 2 Cs_A.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematics (xschem netlists with junction areas and estimated wire loads), through `.ci/run` (`signoff run signoff/ibads.toml`) on a clean clone, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, input common mode 0.8 V) and ff_hot (1.98 V, 125 C, 1.2 V). Nothing is drawn or extracted yet, so no figure is from a layout. Rows marked own are the project's, from its design review. Unmet rows and parts not built yet are listed in `signoff/pending`; the sign-off verdict is therefore SIGNOFF OPEN, not PASS.
+
+| row | limit | worst figure | where | run |
+|---|---|---|---|---|
+| mean_typical | -2 to 2 % FS | 0 | tt, +-0.4 V | modulator, schematic |
+| mean_corners | -2 to 2 % FS | -0.78 | ff_hot, -0.4 V (0 at tt and ss_cold) | modulator, schematic |
+| model_agreement | -2 to 2 % FS | not built |  | pending: model |
+| amp1_dm_gain | >= 40 dB | 48.8 | ff_hot (59.0 tt, 57.9 ss_cold) | amp1, schematic |
+| amp1_cm_gain | <= 0 dB | -12.6 | ff_hot | amp1, schematic |
+| int1_cm_pm | >= 45 deg | 90.8 | ss_cold, worse of P1 and P2 | loop1, schematic |
+| int1_dm_pm | >= 45 deg | 86.0 | ff_hot, worse of P1 and P2 | loop1, schematic |
+| int2_cm_pm | >= 45 deg | 82.8 | ff_hot | loop2, schematic |
+| int2_dm_pm | >= 45 deg | 88.7 | ss_cold | loop2, schematic |
+| startup_cm | <= 100 mV | 10.8 | ss_cold, -0.4 V | modulator, schematic |
+| startup_toggle | <= 20 us | 5.8 | ss_cold (0 at tt and ff_hot) | modulator, schematic |
+| power | <= 80 uW | 51.0 | tt, +0.4 V | modulator, schematic |
+| power_stretch (stretch) | <= 40 uW | 51.0 | tt | modulator, schematic: missed |
+| sndr | >= 70 dB | not built |  | pending: model |
+| sndr_stretch (stretch) | >= 76 dB | not built |  | pending: model |
+| gain_ratio_trimmed | -0.2 to 0.2 % | not built |  | pending: ratio bench |
+| gain_ratio_untrimmed (stretch) | reported | not built |  | pending: ratio bench |
+| trim_step | <= 0.3 % | not built |  | pending: ratio bench |
+| trim_range | >= 3.5 % | not built |  | pending: ratio bench |
+| decimator_bench, decimator_reset | 0 | not built |  | pending: decimator |
+| decimator_route, setup and hold slack | 0, >= 0 ns | not built |  | pending: flow |
+| mean_near_full_scale (own) | -2 to 2 % FS | -1.41 | ff_hot, -0.72 V | modulator, schematic |
+| mean_range_b (own) | -2 to 2 % FS | -26.6 | ss_cold, 1.2 V common mode | modulator, schematic: missed, pending |
+| amp1_gain_margin (own) | >= 46 dB | 48.8 | ff_hot | amp1, schematic |
+| amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, schematic |
+| amp1_current (own) | <= 25 uA | 16.8 | tt | amp1, schematic |
+| amp1_settling (own) | >= 5 tau | 7.3 | ss_cold | amp1, schematic |
+| amp2_dm_gain (own) | >= 40 dB | 51.8 | ff_hot | amp2, schematic |
+| amp2_cm_gain (own) | <= -6 dB | -13.1 | ff_hot | amp2, schematic |
+| amp2_current (own) | <= 5 uA | 4.35 | tt | amp2, schematic |
+| amp2_settling (own) | >= 4 tau | 6.3 | ss_cold | amp2, schematic |
+| range_b_settling (own) | >= 10 tau | 26.6 | ss_cold, 0.8 V common mode | settle, schematic |
+| trim_decode (own) | 0 errors | 0 | every corner | trimdec, schematic |
+| clock_gap_g1 (own) | >= 1 ns | 1.28 | ff_hot | clockgen, schematic |
+| clock_gap_g2 (own) | >= 1 ns | 1.20 | ff_hot | clockgen, schematic |
+| comparator_sign (own) | 0 errors | 0 | every corner | comparator, schematic |
+| por_release (own) | 2 to 5 us | 5.44 | ss_cold (2.04 ff_hot) | por, schematic: missed, pending |
 
 ## Design notes
 
@@ -71,8 +111,10 @@ make demo    # the modulator at the typical corner at +-half scale; prints each 
 make test    # netlists from the schematics, unit tests, and signoff run on signoff/ibads.toml
 ```
 
-`.ci/run` installs the Python packages, runs `make test` with an empty home folder, and prints
-`signoff/pending`.
+`.ci/run` installs the packages it uses, runs `make test` with an empty home folder, and prints
+`signoff/pending`. A modulator run (130 us of transistor-level transient) takes 20-25 minutes on
+one thread, and the sign-off runs 16 of them, so CI takes about an hour on 8 cores, twice its
+30-minute aim.
 
 ## Files
 
