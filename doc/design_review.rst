@@ -38,8 +38,8 @@ First round
      - high
      - Input, P2A and select gates are lvt and sized for range B at ss_cold and 0.8 V, source
        resistance included; each select gate's RC equals that of the unit it serves.
-     - ``settle`` bench at every corner (range B at ss_cold, 0.8 V: about 26 tau, see the
-       datasheet). Not built yet: the locked ``gain_ratio_trimmed`` row (ratio bench) and the
+     - ``settle`` bench at every corner, row ``range_b_settling``: 26.6 tau for range B at
+       ss_cold and 0.8 V (schematic, sign-off run). Not built yet: the locked ``gain_ratio_trimmed`` row (ratio bench) and the
        common-mode sweep of both ranges at every corner.
    * - R4. P2A could overlap P1, P1E and P1D at the fast corner, tying the inputs and the
        references to VCM before the sample.

@@ -228,6 +228,7 @@ xcmsp CMP SUMP P1 P1B VDD VSS tgd
 xcmsn CMN SUMN P1 P1B VDD VSS tgd
 
 * RESET
+* Single small gates: they act only through the ramp, and each adds charge injection otherwise.
 xrfp SUMP X1P RST RSTB VDD VSS tgd
 xrfn SUMN X1N RST RSTB VDD VSS tgd
 xrsp SUMP VCM RST RSTB VDD VSS tgd

@@ -11,6 +11,7 @@ xcsn0 L2N RP2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn1 L2N RP2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn2 L2N RP2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn3 L2N RP2N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* One unit gate: about 14 kohm at ss_cold mid-rail with 0.2 pF, 3 ns against a 180 ns phase.
 xsip X1P L2P P1 P1B VDD VSS tg
 xsin X1N L2N P1 P1B VDD VSS tg
 xscp L2P VCM P2A P2AB VDD VSS tg
@@ -82,6 +83,7 @@ xcmsp CM2P SUM2P P1 P1B VDD VSS tgd
 xcmsn CM2N SUM2N P1 P1B VDD VSS tgd
 
 * RESET
+* Single small gates: they act only through the ramp, and each adds charge injection otherwise.
 xrfp SUM2P X2P RST RSTB VDD VSS tgd
 xrfn SUM2N X2N RST RSTB VDD VSS tgd
 xrsp SUM2P VCM RST RSTB VDD VSS tgd

@@ -37,7 +37,8 @@ trim units selected by the code, so code 16 gives Cs_B = 2 Cs_A.
 
 ## Results
 
-Every figure below comes from ngspice on the schematics (xschem netlists with junction areas and estimated wire loads), through `.ci/run` (`signoff run signoff/ibads.toml`) on a clean clone, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, input common mode 0.8 V) and ff_hot (1.98 V, 125 C, 1.2 V). Nothing is drawn or extracted yet, so no figure is from a layout. Rows marked own are the project's, from its design review. Unmet rows and parts not built yet are listed in `signoff/pending`; the sign-off verdict is therefore SIGNOFF OPEN, not PASS.
+Every figure below comes from ngspice on the schematics (xschem netlists with junction areas and estimated wire loads), through `.ci/run` (`signoff run signoff/ibads.toml`) on a clean clone, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, input common mode 0.8 V) and ff_hot (1.98 V, 125 C, 1.2 V). Nothing is drawn or extracted yet, so no figure is from a layout. Rows marked own are the project's, from its design review. Unmet rows and parts not built yet are listed in `signoff/pending`; the sign-off verdict is therefore SIGNOFF OPEN, not PASS. Not run yet: the
+model, the ratio bench, any mismatch sample, the corner crossings, and any extracted layout.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
@@ -91,12 +92,14 @@ Every figure below comes from ngspice on the schematics (xschem netlists with ju
   section V.B): shared source degeneration driven from the output common mode, lvt cascodes
   biased by level-shifted replica stacks. The degeneration that gives -13 dB of common-mode gain
   also caps the output current, so large steps slew; amp1 is sized for 0.4 % large-step error at
-  ss_cold. Its current spreads 3.1 times between tt (16.8 uA) and ss_cold (5.4 uA).
+  ss_cold. Its current spreads 3.1 times between tt (16.8 uA) and ss_cold (5.4 uA), both from
+  the `amp1` bench on the schematic.
 - The common-mode refresh capacitor meets only the amplifier gates in P1, never the floating
   right plates, so floating sampling keeps the input common mode away from the amplifier bias.
 - vcmgen is a replica half of amp1 with its input tied to its output; it sits 35-105 mV above the
   amplifiers' output common mode, which gives the P cascodes their headroom at ff_hot.
-- The power-on reset releases 2.0 us (ff_hot) to 5.4 us (ss_cold) after the supply ramp. The plan
+- The power-on reset releases 2.0 us (ff_hot) to 5.4 us (ss_cold) after the supply ramp
+  (`por` bench, schematic). The plan
   asked for 2 to 5 us; ss_cold is 0.4 us late and stands in `signoff/pending`.
 
 ## Running it

@@ -61,7 +61,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Power-on reset released 7.5-24.7 us after the ramp, and ss_cold aborted at L = 20 um.** The
   saturated pfet_01v8 charging current spread 3x over corners, and at L = 20 um the ss model
   check reports a negative Pclm. Fix: an lvt stack of 10 um devices and a detector that trips near
-  VDD - |Vtp|. The release now spans 2.0-5.4 us, see the datasheet.
+  VDD - |Vtp|. The `por` bench now gives 2.04 us (ff_hot) to 5.44 us (ss_cold); ss_cold
+  stays in `signoff/pending`.
 
 ## Loop and modulator
 
@@ -88,3 +89,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The figure script gave no figure at 0.9 of full scale.** A steady run of 19 equal values is
   normal there, and the start-up test treated it as a bitstream that never started. Fix: an
   undecided start-up leaves only `toggle_us` out.
+- **Every modulator run of a three-corner development batch timed out.** Twenty runs shared eight
+  cores, so each got 40 % of one and passed the bench's 40-minute limit. Fix: the limit is
+  90 minutes, and development batches run no more runs than there are cores.
