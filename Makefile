@@ -4,9 +4,9 @@ XSCHEM_HOME := $(CURDIR)/build/home
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test unit signoff demo clean
+.PHONY: all netlists layout layout-png test unit signoff demo clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -17,11 +17,29 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/amp1.gds
+
+# Magic reads commands from stdin after its script, so stdin is closed.
+build/layout/amp1.gds: layout/amp1.tcl
+	rm -rf build/layout
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amp1.tcl </dev/null >build/amp1_layout.log 2>&1
+	@test -s $@ || { echo "Magic wrote no amp1.gds"; cat build/amp1_layout.log; exit 1; }
+
+layout-png: build/layout/amp1.gds
+	klayout -zz -r layout/amp1_png.py -rd gds=$< -rd png=doc/amp1_layout.png
+
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/ibads.toml
+# The drawn core's short run goes beside the long one; its log is printed when both are done.
+signoff: netlists layout
+	signoff run signoff/int1.toml >build/int1-signoff.log 2>&1 & drawn=$$!; \
+	signoff run signoff/ibads.toml; whole=$$?; \
+	wait $$drawn; core=$$?; cat build/int1-signoff.log; \
+	[ $$whole -eq 0 ] && [ $$core -eq 0 ]
 
 test: netlists unit signoff
 
@@ -31,3 +49,32 @@ demo: netlists
 
 clean:
 	rm -rf build
+
+# RECORDED SWEEPS
+# Longer than CI allows; their results are recorded in the README, misses too.
+.PHONY: sweeps modulator-sweep settle-sweep mean-mismatch
+
+sweeps: modulator-sweep settle-sweep mean-mismatch
+
+# Own modulator rows at the points CI leaves out: 0.9 of full scale at every corner, range B at
+# both ends of the input common-mode range at both extreme corners.
+modulator-sweep: netlists
+	signoff sim signoff/ibads.toml modulator --corner tt,ss_cold,ff_hot --at rangeb=0 \
+	  --at vin=-0.72,0.72 --out build/signoff/sweep-full-scale -j 6
+	signoff sim signoff/ibads.toml modulator --corner ss_cold,ff_hot --at rangeb=1 \
+	  --at vin=0.2 --at vcm=0.6,1.2 --out build/signoff/sweep-range-b -j 4
+
+# Both ranges' left-plate settling at input common modes of 0.6, 0.8 and 1.2 V, every corner.
+settle-sweep: netlists
+	signoff sim signoff/ibads.toml settle --corner tt,ss_cold,ff_hot --at vcm=0.6,0.8,1.2 \
+	  --out build/signoff/sweep-settle -j 3
+
+# Sixteen mismatch samples of the modulator at tt, zero input: the random offset.
+mean-mismatch: netlists
+	signoff sim sweeps/mean_mismatch.toml modulator --out build/signoff/sweep-mean-mismatch -j 8
+
+# Each block's shortest bench at the corner crossings (slow and cold at 1.98 V, fast and hot at
+# 1.62 V, passives against transistors), held to the project's rows on those benches.
+.PHONY: crossings
+crossings: netlists
+	signoff run sweeps/crossings.toml --out build/signoff/crossings -j 2

@@ -73,8 +73,20 @@ echo "cm_shift_mv = $&cm_shift_mv"
 let vcmgen_current_ua = -1e6*i(vdd)
 echo "vcmgen_current_ua = $&vcmgen_current_ua"
 
-* differential transfer: secant over +-0.2 V per side, small-signal, systematic offset
-dc vid -3m 3m 100u
+* coarse search for the zero crossing, so that an offset of mismatch stays inside the fine sweep
+dc vid -30m 30m 1m
+let vodc = v(outp)-v(outn)
+let voscoarse = 1
+meas dc voscoarse find v(vid) when vodc=0
+let fine_lo = voscoarse - 3m
+let fine_hi = voscoarse + 3m
+set coarse_found = 0
+if abs(voscoarse) < 29m
+  set coarse_found = 1
+end
+
+* differential transfer: secant over +-0.2 V per side, small-signal, offset
+dc vid $&fine_lo $&fine_hi 100u
 let vod = v(outp)-v(outn)
 let vlo = 0
 let vhi = 0
@@ -82,19 +94,20 @@ let vos = 0
 meas dc vlo find v(vid) when vod=-0.4
 meas dc vhi find v(vid) when vod=0.4
 meas dc vos find v(vid) when vod=0
-if (vhi > vlo)
+if (vhi > vlo) & ($coarse_found = 1)
   let gsec = 0.8/(vhi-vlo)
   let dm_gain_db = db(gsec)
   echo "dm_gain_db = $&dm_gain_db"
-  let offset_mv = floor(1e6*abs(vos)+0.5)/1000
+  let offset_mv = floor(1e6*vos+0.5)/1000
   echo "offset_mv = $&offset_mv"
 end
 let gd = deriv(vod)
-meas dc g0 find gd at=0
+meas dc g0 find gd at=$&vos
 let dm_gain_small_db = db(abs(g0))
 echo "dm_gain_small_db = $&dm_gain_small_db"
 
-* common mode: output CM against input CM, +-20 mV
+* common mode: output CM against input CM, +-20 mV, differential input held at the offset
+alter vid dc = $&vos
 dc vic -20m 20m 10m
 let vocm = (v(outp)+v(outn))/2
 let acm = (vocm[4]-vocm[0])/0.04
@@ -111,10 +124,12 @@ meas tran vkmin min v(vcmk) from=100n to=1u
 let vcm_kick_mv = 1000*(vk0-vkmin)
 echo "vcm_kick_mv = $&vcm_kick_mv"
 
+* levels taken from the value before the step, since an offset shifts the output
 let vto = v(top)-v(ton)
+meas tran vini find vto at=399n
 meas tran vfin find vto at=990n
-let v50 = 0.5*vfin
-let v95 = 0.95*vfin
+let v50 = vini + 0.5*(vfin-vini)
+let v95 = vini + 0.95*(vfin-vini)
 let t50 = 0
 let t95 = 0
 meas tran t50 when vto=v50 cross=last
@@ -126,9 +141,10 @@ if (t95 > t50)
   echo "settle_tau = $&settle_tau"
 end
 let vtol = v(topl)-v(tonl)
+meas tran vinil find vtol at=399n
 meas tran vfinl find vtol at=990n
 meas tran v175l find vtol at=576n
-let p2_error_large_pct = floor(1e5*abs(v175l-vfinl)/abs(vfinl)+0.5)/1000
+let p2_error_large_pct = floor(1e5*abs(v175l-vfinl)/abs(vfinl-vinil)+0.5)/1000
 echo "p2_error_large_pct = $&p2_error_large_pct"
 .endc
 .end

@@ -7,9 +7,10 @@ loop1 bench: DM and CM phase margins in P1 and P2
 Vdd VDD 0 {vdd}
 Xvcm VDD 0 VCM vcmgen
 
-* P2 (integrating): Cf to the output, right plates to the left plates at VCM, wiring.
-* Output loaded by its own wiring only.
-.subckt net2 VCM OP ON SP SN
+* P2 (integrating): Cf to the output, right plates of Cs_B and Cr1 to their left plates, which
+* the P2A short joins P to N; left-plate switches and wiring to ground. Output loaded by its own
+* wiring only.
+.subckt net2 VDD VCM OP ON SP SN
 XFP0 ON SP sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 MF=1 m=1
 XFP1 ON SP sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 MF=1 m=1
 XFP2 ON SP sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 MF=1 m=1
@@ -20,10 +21,26 @@ XFN1 OP SN sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 MF=1 m=1
 XFN2 OP SN sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 MF=1 m=1
 XFN3 OP SN sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 MF=1 m=1
 XFN4 OP SN sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 MF=1 m=1
-XSP0 SP VCM sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
-XSP1 SP VCM sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
-XSN0 SN VCM sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
-XSN1 SN VCM sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
+XSP0 SP LP sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
+XSP1 SP LP sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
+XSN0 SN LN sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
+XSN1 SN LN sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
+* ten unit gates: the bank's 8/8 um short and the DAC's two unit gates
+Xsh0 LP LN VDD 0 VDD 0 tg
+Xsh1 LP LN VDD 0 VDD 0 tg
+Xsh2 LP LN VDD 0 VDD 0 tg
+Xsh3 LP LN VDD 0 VDD 0 tg
+Xsh4 LP LN VDD 0 VDD 0 tg
+Xsh5 LP LN VDD 0 VDD 0 tg
+Xsh6 LP LN VDD 0 VDD 0 tg
+Xsh7 LP LN VDD 0 VDD 0 tg
+Xsh8 LP LN VDD 0 VDD 0 tg
+Xsh9 LP LN VDD 0 VDD 0 tg
+Clp LP 0 0.23p
+Cln LN 0 0.23p
+* DC level of the left plates, set by the inputs in P1
+Rlp LP VCM 1G
+Rln LN VCM 1G
 Cwp SP 0 0.30p
 Cwn SN 0 0.30p
 Cop OP 0 20f
@@ -61,7 +78,7 @@ Rbn SN VCM 1G
 Xd2 VDD 0 GP2 GN2 OP2 ON2 OP2 ON2 amp1
 Vip2 GP2 SP2 dc 0 ac 0.5
 Vin2 GN2 SN2 dc 0 ac 0.5 180
-Xnd2 VCM OP2 ON2 SP2 SN2 net2
+Xnd2 VDD VCM OP2 ON2 SP2 SN2 net2
 Xd1 VDD 0 GP1 GN1 OP1 ON1 OP1 ON1 amp1
 Vip1 GP1 SP1 dc 0 ac 0.5
 Vin1 GN1 SN1 dc 0 ac 0.5 180
@@ -73,7 +90,7 @@ Lp2 EP2 QP2 1G
 Ln2 EN2 QN2 1G
 Cp2 EP2 INJ 1
 Cn2 EN2 INJ 1
-Xnc2 VCM QP2 QN2 TP2 TN2 net2
+Xnc2 VDD VCM QP2 QN2 TP2 TN2 net2
 Xc1 VDD 0 TP1 TN1 QP1 QN1 EP1 EN1 amp1
 Lp1 EP1 QP1 1G
 Ln1 EN1 QN1 1G

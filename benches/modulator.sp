@@ -46,6 +46,20 @@ bpramp par_ramp 0 v = {ramp}
 xdut vdd 0 inp inn refp refn clk range trim4 trim3 trim2 trim1 trim0 bs ibads
 cbs bs 0 20f
 
+* START-UP AND HOLD TESTS, OFF BY DEFAULT
+* preseton = 1 pulls every summing node to presetv * VDD through 1 kohm until the ramp ends,
+* as an extreme state that the reset must clear. ileak draws a junction-like current from
+* every summing node.
+.param preseton=0 presetv=0 ileak=0
+bps1 xdut.xint1.sump 0 i = {preseton} * (time < {ramp} ? (v(xdut.xint1.sump) - {presetv} * v(vdd)) / 1k : 0)
+bpn1 xdut.xint1.sumn 0 i = {preseton} * (time < {ramp} ? (v(xdut.xint1.sumn) - {presetv} * v(vdd)) / 1k : 0)
+bps2 xdut.xint2.sum2p 0 i = {preseton} * (time < {ramp} ? (v(xdut.xint2.sum2p) - {presetv} * v(vdd)) / 1k : 0)
+bpn2 xdut.xint2.sum2n 0 i = {preseton} * (time < {ramp} ? (v(xdut.xint2.sum2n) - {presetv} * v(vdd)) / 1k : 0)
+ils1 xdut.xint1.sump 0 {ileak}
+iln1 xdut.xint1.sumn 0 {ileak}
+ils2 xdut.xint2.sum2p 0 {ileak}
+iln2 xdut.xint2.sum2n 0 {ileak}
+
 .save v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
 * Gear keeps the supply current free of the trapezoidal rule's ringing.
 .options method=gear maxord=2

@@ -14,6 +14,8 @@ WINDOW_CLOCKS = 256
 LONGEST_RUN = 16         # clocks one bitstream value may hold once started
 FULL_SCALE = {0: 0.8, 1: 0.4}   # differential input full scale by range pin
 CM_SAMPLE_LEAD = 2e-9    # integrator outputs read this long before P1 starts
+CF1_OVER_CR1 = 8.0       # 1 / a1
+REFERENCE = 0.8          # REFP - REFN, differential
 
 COLUMNS = ("time", "v(par_vin)", "v(par_range)", "v(par_ramp)", "v(vdd)", "v(clk)",
            "v(bs)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "i(vdd)")
@@ -91,6 +93,25 @@ def mean_error_pct(bits, vin, full_scale):
     return 100.0 * (np.mean(bits) - vin / full_scale)
 
 
+def corrected_mean(bits, s1_start, s1_end):
+    """Bitstream mean plus the first integrator's change over the window, in decisions.
+
+    Over N clocks the loop gives s1_end - s1_start = b1 N vin - a1 Vref sum(y), so adding
+    (s1_end - s1_start) / (a1 Vref N) to the mean removes the window's quantization and leaves
+    b1 vin / (a1 Vref). s1 is X1P - X1N, read before the first and after the last transfer.
+    """
+    return float(np.mean(bits)) + (s1_end - s1_start) * CF1_OVER_CR1 / (REFERENCE * len(bits))
+
+
+def transfer_bounds(rises, window):
+    """Rising edges just before the window's first decision and just after its last one."""
+    before = rises[rises < window[0]]
+    after = rises[rises > window[-1]]
+    if len(before) == 0 or len(after) == 0:
+        raise MeasureError("no clock edge around the window to read the first integrator")
+    return before[-1], after[0]
+
+
 def toggle_us(sample_times, bits, ramp_end):
     """Time after the ramp from which no value holds for more than LONGEST_RUN samples.
 
@@ -163,8 +184,13 @@ def figures(columns):
     every_fall = every_fall[every_fall <= end]
     all_bits = bitstream(time, columns["v(bs)"], supply, every_fall)
 
-    rises = clock_edges(time, clock, supply, rising=True)
-    rises = rises[rises <= end] - CM_SAMPLE_LEAD
+    every_rise = clock_edges(time, clock, supply, rising=True)
+    first_rise, last_rise = transfer_bounds(every_rise, window)
+    s1 = columns["v(xdut.x1p)"] - columns["v(xdut.x1n)"]
+    s1_start, s1_end = np.interp([first_rise - CM_SAMPLE_LEAD, last_rise - CM_SAMPLE_LEAD], time, s1)
+    mean_corrected = corrected_mean(bits, s1_start, s1_end)
+
+    rises = every_rise[every_rise <= end] - CM_SAMPLE_LEAD
     common_modes = []
     for first, second in (("v(xdut.x1p)", "v(xdut.x1n)"), ("v(xdut.x2p)", "v(xdut.x2n)")):
         common_modes.append(np.interp(rises, time, (columns[first] + columns[second]) / 2))
@@ -172,6 +198,7 @@ def figures(columns):
     result = {
         "mean_error_pct": mean_error_pct(bits, vin, FULL_SCALE[range_pin]),
         "bitstream_mean": float(np.mean(bits)),
+        "corrected_error_pct": mean_error_pct(mean_corrected, vin, FULL_SCALE[range_pin]),
         "startup_cm_mv": startup_cm_mv(rises, common_modes, start),
         "power_uw": mean_power_uw(time, supply, columns["i(vdd)"], window[0] - period / 2, end),
     }

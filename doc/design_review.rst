@@ -101,3 +101,91 @@ Second round
        0.38 V up to 0.9 of full scale.
      - Row ``mean_near_full_scale`` (plus and minus 0.9 of full scale, modulator bench,
        every corner): within 1.5 % FS.
+
+Review of the first whole circuit
+---------------------------------
+
+The schematic netlists were read and the modulator bench was run at conditions that the benches
+in CI did not cover. Figures are from ``signoff sim`` on the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - F1. VCM follows the input common mode at ss_cold. Every signal capacitor's left plate was
+       tied to VCM in P2A, so each clock returned f C (Vicm - VCM) to vcmgen, which gives way
+       past about 0.4 uA at ss_cold. Range A at 1.2 V inputs and +0.4 V read -4.69 % FS, range B
+       -26.6 % FS.
+     - high
+     - P2A shorts the left plates of each pair (Cs bank, Cr1, Cs2, Cr2) to each other instead of
+       tying them to VCM, so only differential charge moves. VCM now carries only the
+       common-mode refresh and static holds.
+     - Own row ``vcm_shift`` (``vcmshift`` bench, both integrators switching in range B, VCM at
+       1.2 V inputs minus VCM at 0.6 V): 240.3 mV at ss_cold before the change, -0.034 mV
+       after it, -0.042 mV at ff_hot. Locked mean and start-up rows at every corner (corners
+       now ss_cold at 1.2 V and ff_hot at 0.6 V), own row ``mean_range_b`` at ss_cold.
+   * - F2. CI did not fit a 2-core machine: 16 modulator runs of 20-25 minutes, about
+       350 core-minutes.
+     - medium
+     - CI carries eight modulator runs (the six of the locked rows, ``mean_near_full_scale``
+       at ff_hot and ``mean_range_b`` at ss_cold); the other points of those own rows are the
+       make target ``modulator-sweep``.
+     - ``.ci/run`` prints its wall time and the simulation core-minutes.
+   * - F3. Cs_A and Cr1 used different units (4.86 and 4.85 um), so b1 / a1 = 1.004.
+     - medium
+     - Cs_A, Cr1 and Cf1 (and int2's capacitors) use the same 4.86 um unit.
+     - Own row ``mean_corrected`` (the 256-clock mean corrected by the first integrator's change
+       over the window) at every corner; the mismatch row of the Cs_A to Cr1 ratio.
+   * - F4. Offset of -1.01 % FS at ff_hot with 0.6 V inputs, -1.56 % FS on the locked mean row at
+       -0.4 V.
+     - medium
+     - See the results of ``mean_corrected`` below.
+     - Own row ``mean_corrected`` at every corner.
+
+Review of the common-mode change
+--------------------------------
+
+The change of F1 was read by one reviewer who had no part in it, with the specification and the
+changed design, before it was built. The reviewer used hand charge balances and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - C1. The VCM load of the old circuit, recomputed with the right plates floating in P1,
+       is about 0.8 uA in range A and 0.7 uA in range B at ss_cold, so it predicts the same VCM
+       shift in both ranges, while range B failed far worse (-26.6 against -4.69 % FS). A second
+       cause specific to range B may remain.
+     - high
+     - The change was built and range B at ss_cold with 1.2 V inputs is run in CI (own row
+       ``mean_range_b``). A run of the old circuit with a stiff VCM was not made; it is needed
+       only if the row still fails.
+     - Own row ``mean_range_b`` at ss_cold.
+   * - C2. The common-mode networks of ``loop1`` and ``loop2`` tied the sampling capacitors to
+       VCM. After the change their left plates float in common mode, so the common-mode load of
+       the summing node falls and the feedback fraction rises.
+     - medium
+     - ``loop1`` and ``loop2`` now join the left plates through the P2A short (kit transmission
+       gates) with their parasitics to ground.
+     - Locked phase-margin rows, schematic: int1 CM 90.5 deg (ss_cold), DM 86.0 deg (ff_hot);
+       int2 CM 83.1 deg (ff_hot), DM 88.7 deg (ss_cold).
+   * - C3. A step of the input common mode (0.6 to 1.2 V) now moves the summing nodes' common
+       mode by an estimated 48 mV (range A) to 87 mV (range B), restored by the refresh with a
+       time constant of about 65-73 clocks.
+     - low
+     - None for DC inputs. The datasheet will state that the input common mode must be settled
+       before the reset releases.
+     - Not run: an input common-mode step on int1 at ss_cold.
+   * - C4. An overlap of P2A with P1 or P1D would now short INP to INN or REFP to REFN.
+     - low
+     - The measured gaps at ff_hot (g1 1.28 ns, g2 1.20 ns) keep the phases apart.
+     - Rows ``clock_gap_g1`` and ``clock_gap_g2``. Not measured yet: the gap to DP and DN, which
+       lag P1D by two gates of refsel.

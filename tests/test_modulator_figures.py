@@ -79,6 +79,53 @@ def test_mean_error_range_b_full_scale():
     assert mf.mean_error_pct(bits, 0.2, 0.8) == pytest.approx(25.0)
 
 
+# mean corrected by the first integrator
+
+def loop_run(vin, offset=0.0, clocks=340):
+    """A first-order loop on s1 = X1P - X1N with a1 = b1 = 1/8 and Vref = 0.8 V.
+
+    Decision k is made at rise k; its transfer ends 50 ns into the following low phase.
+    """
+    s1, decisions = [0.0], []
+    for _ in range(clocks):
+        bit = 1 if s1[-1] >= 0 else -1
+        decisions.append(bit)
+        s1.append(s1[-1] + (vin + offset) / 8 - 0.8 * bit / 8)
+    columns = synthetic_run(decisions, vin=vin)
+    time = columns["time"]
+    changes = np.arange(clocks) * PERIOD + PERIOD / 2 + 50e-9
+    state = np.array(s1)[np.searchsorted(changes, time, side="right")]
+    columns["v(xdut.x1p)"] = 0.9 + state / 2
+    columns["v(xdut.x1n)"] = 0.9 - state / 2
+    return columns
+
+
+def test_corrected_mean_known_answer_both_signs():
+    bits = np.array([1, 1, 1, -1] * 64)
+    assert mf.corrected_mean(bits, 0.0, 0.0) == pytest.approx(0.5)
+    assert mf.corrected_mean(bits, 0.0, 0.1) == pytest.approx(0.5 + 0.1 * 8 / (0.8 * 256))
+    assert mf.corrected_mean(bits, 0.1, 0.0) == pytest.approx(0.5 - 0.1 * 8 / (0.8 * 256))
+
+
+@pytest.mark.parametrize("vin", [0.31, -0.37, -0.21])
+def test_corrected_mean_removes_the_window_term(vin):
+    result = mf.figures(loop_run(vin))
+    assert abs(result["mean_error_pct"]) > 0.05          # the raw window term is there
+    assert result["corrected_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_corrected_mean_reads_an_offset():
+    result = mf.figures(loop_run(0.31, offset=-0.008))
+    assert result["corrected_error_pct"] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_corrected_mean_with_outputs_swapped_is_wrong():
+    columns = loop_run(0.31)
+    columns["v(xdut.x1p)"], columns["v(xdut.x1n)"] = columns["v(xdut.x1n)"], columns["v(xdut.x1p)"]
+    result = mf.figures(columns)
+    assert abs(result["corrected_error_pct"]) > 0.05
+
+
 # start-up
 
 def test_toggle_after_a_long_run():

@@ -92,3 +92,45 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Every modulator run of a three-corner development batch timed out.** Twenty runs shared eight
   cores, so each got 40 % of one and passed the bench's 40-minute limit. Fix: the limit is
   90 minutes, and development batches run no more runs than there are cores.
+
+## Layout
+
+- **Fingers with one gate contact did not line up in a shared-diffusion row.** The kit's
+  generator centres a device on its bounding box, so a finger contacted only at the top sits
+  0.18 um below its origin and one contacted only at the bottom 0.18 um above it. Their shared
+  source/drain strips overlapped partly (280 Magic DRC errors in the first amp1 cut). Fix:
+  every finger is contacted at both ends, and each gate bus runs outside the contacts with a
+  drop to the fingers that it takes.
+- **Gate buses laid at the pfet contact height missed the nfet contacts.** The generator puts
+  an nfet's gate contact 0.045 um closer to its diffusion than a pfet's (hw + 0.275 against
+  hw + 0.32 um), which left a 0.06 um metal1 gap under MBNT. Fix: the script keeps one
+  contact height for each device type.
+
+## Mismatch benches
+
+- **The amp1 bench gave no figures under mismatch samples.** Both trial samples failed: an
+  offset of 1.4 mV drives its P2 step networks, whose summing nodes have only 1 Gohm to VCM,
+  into a rail before the step, so the settling measures found nothing. Its offset figure is
+  also printed as a magnitude, which has no useful mean. Fix: `amp1_vos`, amp1 in unity
+  differential feedback at its operating point, which prints the signed offset.
+- **Comparator thresholds moved by 1-2 mV with the time step.** With a 5 ns maximum step the
+  ramp bench found no threshold for the nominal comparator, with 20 ns it gave it -2 mV of
+  hysteresis, and a uniform 0.5 ns step took 34 s a run. Fix: breakpoints every 0.2 ns for 10 ns around
+  each decision and a 2 ns step elsewhere, within 1 mV of a 20 ps run.
+- **The ramp bench read every decision as invalid.** A control variable named `q` replaced the
+  node vector of Q, so `v(Q)` read the scalar. Fix: control variables take names that no node
+  has.
+
+## Common mode and offset
+
+- **VCM followed the input common mode at ss_cold.** Every signal capacitor's left plate was tied
+  to VCM in P2A, so each clock returned f C (Vicm - VCM) to vcmgen, which gives way past about
+  0.4 uA at ss_cold. VCM moved 240 mV between inputs at 0.6 and 1.2 V (`vcmshift` bench in an
+  8 us form, range B, ss_cold). Fix: P2A shorts the left plates of each pair to each other, so
+  only differential charge moves. The same bench then reads -0.03 mV.
+- **Offset of -0.88 % FS at ff_hot.** The floating short (P1E) was one `tgd`, whose dummies sit
+  on its B side only, so at the sampling instant they took charge from RPN alone. The offset grew
+  with temperature and with the fast process (-0.14 % FS at tt, -0.48 % at tt and 125 C, -0.44 %
+  at ff and 27 C; int1 alone over four clocks, schematic). Fix: a second `tgd` turned round in
+  parallel, which gives -0.07 % FS at ff_hot and -0.03 % at tt on the same run. int2's short got
+  the same pair.
