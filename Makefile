@@ -19,7 +19,7 @@ build/xschem/%.spice: xschem/%.sch
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/amp1.gds
+layout: build/layout/amp1.gds build/layout/int1.gds
 
 # Magic reads commands from stdin after its script, so stdin is closed.
 build/layout/amp1.gds: layout/amp1.tcl
@@ -28,8 +28,15 @@ build/layout/amp1.gds: layout/amp1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amp1.tcl </dev/null >build/amp1_layout.log 2>&1
 	@test -s $@ || { echo "Magic wrote no amp1.gds"; cat build/amp1_layout.log; exit 1; }
 
-layout-png: build/layout/amp1.gds
-	klayout -zz -r layout/amp1_png.py -rd gds=$< -rd png=doc/amp1_layout.png
+# int1 places amp1 from its GDS
+build/layout/int1.gds: layout/int1.tcl build/layout/amp1.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null >build/int1_layout.log 2>&1
+	@test -s $@ || { echo "Magic wrote no int1.gds"; cat build/int1_layout.log; exit 1; }
+
+layout-png: build/layout/amp1.gds build/layout/int1.gds
+	klayout -zz -r layout/amp1_png.py -rd gds=build/layout/amp1.gds -rd png=doc/amp1_layout.png
+	klayout -zz -r layout/amp1_png.py -rd gds=build/layout/int1.gds -rd png=doc/int1_layout.png
 
 unit:
 	python3 -m pytest -q tests
@@ -52,17 +59,14 @@ clean:
 
 # RECORDED SWEEPS
 # Longer than CI allows; their results are recorded in the README, misses too.
-.PHONY: sweeps modulator-sweep settle-sweep mean-mismatch
+.PHONY: sweeps modulator-sweep settle-sweep mean-mismatch startup-checks
 
-sweeps: modulator-sweep settle-sweep mean-mismatch
+sweeps: modulator-sweep settle-sweep mean-mismatch startup-checks
 
 # Own modulator rows at the points CI leaves out: 0.9 of full scale at every corner, range B at
 # both ends of the input common-mode range at both extreme corners.
-modulator-sweep: netlists
-	signoff sim signoff/ibads.toml modulator --corner tt,ss_cold,ff_hot --at rangeb=0 \
-	  --at vin=-0.72,0.72 --out build/signoff/sweep-full-scale -j 6
-	signoff sim signoff/ibads.toml modulator --corner ss_cold,ff_hot --at rangeb=1 \
-	  --at vin=0.2 --at vcm=0.6,1.2 --out build/signoff/sweep-range-b -j 4
+modulator-sweep: netlists layout
+	signoff run sweeps/modulator.toml --out build/signoff/sweep-modulator -j 8
 
 # Both ranges' left-plate settling at input common modes of 0.6, 0.8 and 1.2 V, every corner.
 settle-sweep: netlists
@@ -70,8 +74,16 @@ settle-sweep: netlists
 	  --out build/signoff/sweep-settle -j 3
 
 # Sixteen mismatch samples of the modulator at tt, zero input: the random offset.
-mean-mismatch: netlists
+mean-mismatch: netlists layout
 	signoff sim sweeps/mean_mismatch.toml modulator --out build/signoff/sweep-mean-mismatch -j 8
+
+# Start-up with every summing node pulled to 0 V or to VDD through the ramp (ss_cold), and a hold
+# with 1 nA drawn from every summing node, a hundred times the junction leakage estimate (ff_hot).
+startup-checks: netlists layout
+	signoff sim signoff/ibads.toml modulator --corner ss_cold --at rangeb=0 --at vin=0.4 \
+	  --at preseton=1 --at presetv=0,1 --out build/signoff/sweep-preset -j 2
+	signoff sim signoff/ibads.toml modulator --corner ff_hot --at rangeb=0 --at vin=0.4 \
+	  --at ileak=1n --out build/signoff/sweep-leak -j 1
 
 # Each block's shortest bench at the corner crossings (slow and cold at 1.98 V, fast and hot at
 # 1.62 V, passives against transistors), held to the project's rows on those benches.

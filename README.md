@@ -37,70 +37,76 @@ trim units selected by the code, so code 16 gives Cs_B = 2 Cs_A.
 
 ## Results
 
-Every figure below comes from ngspice on the schematics (xschem netlists with junction areas and estimated wire loads), through `.ci/run` (`signoff run signoff/ibads.toml`) on a clean clone, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, input common mode 0.8 V) and ff_hot (1.98 V, 125 C, 1.2 V). Nothing is drawn or extracted yet, so no figure is from a layout. Rows marked own are the project's, from its design review. Unmet rows and parts not built yet are listed in `signoff/pending`; the sign-off verdict is therefore SIGNOFF OPEN, not PASS. Not run yet: the
-model, the ratio bench, any mismatch sample, the corner crossings, and any extracted layout.
+Figures below come from ngspice through `signoff sim` on the configuration in `signoff/`, at tt
+(1.8 V, 27 C, input common mode 0.9 V), ss_cold (1.62 V, -40 C, 1.2 V) and ff_hot (1.98 V,
+125 C, 0.6 V). amp1 is drawn: every bench that holds amp1 simulates its extracted layout
+(capacitance only). The rest of the circuit is simulated from the schematics, with junction
+areas and estimated wire loads. The modulator figures are from the eight modulator runs of
+`signoff sim signoff/ibads.toml modulator` on this revision; the other figures from
+`signoff sim` of their benches at the three corners. Unmet rows and parts not built yet are
+listed in `signoff/pending`, so the sign-off verdict is SIGNOFF OPEN, not PASS. Not run yet: the
+model, the ratio bench, the extracted first integrator as a whole.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
-| mean_typical | -2 to 2 % FS | 0 | tt, +-0.4 V | modulator, schematic |
-| mean_corners | -2 to 2 % FS | -0.78 | ff_hot, -0.4 V (0 at tt and ss_cold) | modulator, schematic |
+| mean_typical | -2 to 2 % FS | 0.78 | tt, +0.4 V | modulator, amp1 extracted |
+| mean_corners | -2 to 2 % FS | 0.78 | tt +0.4 V, ss_cold -0.4 V | modulator, amp1 extracted |
 | model_agreement | -2 to 2 % FS | not built |  | pending: model |
-| amp1_dm_gain | >= 40 dB | 48.8 | ff_hot (59.0 tt, 57.9 ss_cold) | amp1, schematic |
-| amp1_cm_gain | <= 0 dB | -12.6 | ff_hot | amp1, schematic |
-| int1_cm_pm | >= 45 deg | 90.8 | ss_cold, worse of P1 and P2 | loop1, schematic |
-| int1_dm_pm | >= 45 deg | 86.0 | ff_hot, worse of P1 and P2 | loop1, schematic |
-| int2_cm_pm | >= 45 deg | 82.8 | ff_hot | loop2, schematic |
+| amp1_dm_gain | >= 40 dB | 48.7 | ff_hot (59.0 tt, 57.8 ss_cold) | amp1, extracted |
+| amp1_cm_gain | <= 0 dB | -12.7 | ff_hot | amp1, extracted |
+| int1_cm_pm | >= 45 deg | 90.5 | ss_cold, worse of P1 and P2 | loop1, amp1 schematic |
+| int1_dm_pm | >= 45 deg | 86.0 | ff_hot, worse of P1 and P2 | loop1, amp1 schematic |
+| int2_cm_pm | >= 45 deg | 83.1 | ff_hot | loop2, schematic |
 | int2_dm_pm | >= 45 deg | 88.7 | ss_cold | loop2, schematic |
-| startup_cm | <= 100 mV | 10.8 | ss_cold, -0.4 V | modulator, schematic |
-| startup_toggle | <= 20 us | 5.8 | ss_cold (0 at tt and ff_hot) | modulator, schematic |
-| power | <= 80 uW | 51.0 | tt, +0.4 V | modulator, schematic |
-| power_stretch (stretch) | <= 40 uW | 51.0 | tt | modulator, schematic: missed |
-| sndr | >= 70 dB | not built |  | pending: model |
-| sndr_stretch (stretch) | >= 76 dB | not built |  | pending: model |
-| gain_ratio_trimmed | -0.2 to 0.2 % | not built |  | pending: ratio bench |
-| gain_ratio_untrimmed (stretch) | reported | not built |  | pending: ratio bench |
-| trim_step | <= 0.3 % | not built |  | pending: ratio bench |
-| trim_range | >= 3.5 % | not built |  | pending: ratio bench |
-| decimator_bench, decimator_reset | 0 | not built |  | pending: decimator |
-| decimator_route, setup and hold slack | 0, >= 0 ns | not built |  | pending: flow |
-| mean_near_full_scale (own) | -2 to 2 % FS | -1.41 | ff_hot, -0.72 V | modulator, schematic |
-| mean_range_b (own) | -2 to 2 % FS | -26.6 | ss_cold, 1.2 V common mode | modulator, schematic: missed, pending |
-| amp1_gain_margin (own) | >= 46 dB | 48.8 | ff_hot | amp1, schematic |
-| amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, schematic |
-| amp1_current (own) | <= 25 uA | 16.8 | tt | amp1, schematic |
-| amp1_settling (own) | >= 5 tau | 7.3 | ss_cold | amp1, schematic |
-| amp2_dm_gain (own) | >= 40 dB | 51.8 | ff_hot | amp2, schematic |
-| amp2_cm_gain (own) | <= -6 dB | -13.1 | ff_hot | amp2, schematic |
-| amp2_current (own) | <= 5 uA | 4.35 | tt | amp2, schematic |
-| amp2_settling (own) | >= 4 tau | 6.3 | ss_cold | amp2, schematic |
-| range_b_settling (own) | >= 10 tau | 26.6 | ss_cold, 0.8 V common mode | settle, schematic |
-| trim_decode (own) | 0 errors | 0 | every corner | trimdec, schematic |
-| clock_gap_g1 (own) | >= 1 ns | 1.28 | ff_hot | clockgen, schematic |
-| clock_gap_g2 (own) | >= 1 ns | 1.20 | ff_hot | clockgen, schematic |
-| comparator_sign (own) | 0 errors | 0 | every corner | comparator, schematic |
-| por_release (own) | 2 to 5 us | 5.44 | ss_cold (2.04 ff_hot) | por, schematic: missed, pending |
+| startup_cm | <= 100 mV | 31.9 | ss_cold, +0.4 V | modulator, amp1 extracted |
+| startup_toggle | <= 20 us | 10.9 | ss_cold, +0.4 V (0 at tt and ff_hot) | modulator, amp1 extracted |
+| power | <= 80 uW | 50.5 | tt | modulator, amp1 extracted |
+| power_stretch (stretch) | <= 40 uW | 50.5 | tt | modulator: missed |
+| sndr, sndr_stretch | >= 70 dB, >= 76 dB | not built |  | pending: model |
+| gain_ratio_trimmed, untrimmed, trim_step, trim_range | | not built |  | pending: ratio bench |
+| decimator rows and flow rows | | not built |  | pending: decimator |
+| mean_near_full_scale (own) | -2 to 2 % FS | 0.16 | ff_hot, -0.72 V | modulator, amp1 extracted |
+| mean_range_b (own) | -2 to 2 % FS | 0 | ss_cold, 1.2 V common mode, +0.2 V | modulator, amp1 extracted |
+| mean_corrected (own) | -1 to 1 % FS | 0.23 | ss_cold range B; 0.10 ss_cold range A, -0.08 ff_hot | modulator, amp1 extracted |
+| vcm_shift (own) | +-10 mV | -0.04 | ff_hot (-0.03 ss_cold) | vcmshift, schematic |
+| int1_offset (own) | +-0.3 % FS | -0.07 | ff_hot (-0.03 tt) | int1_ratio, schematic |
+| amp1_gain_margin (own) | >= 46 dB | 48.7 | ff_hot | amp1, extracted |
+| amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, extracted |
+| amp1_current (own) | <= 25 uA | 16.8 | tt | amp1, extracted |
+| amp1_settling (own) | >= 5 tau | 7.3 | ss_cold | amp1, extracted |
+| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | 0.09 | tt | amp1_vos, schematic |
+| amp1_offset_sigma (own, reported) | | 2.02 mV | tt, 200 samples | amp1_vos, schematic |
+| comparator_offset_sigma (own) | <= 10 mV | 5.1 | tt, 8 samples | comparator_offset, schematic |
+| comparator_hysteresis (own) | +-10 mV | 4.1 | tt, 8 samples | comparator_offset, schematic |
+| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.038 to 0.033 | tt, 8 samples | int1_ratio, schematic |
+| amp2 rows (own) | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | amp2, schematic |
+| range_b_settling (own) | >= 10 tau | 39.0 | ss_cold, 0.8 V common mode | settle, schematic |
+| trim_decode, comparator_sign (own) | 0 errors | 0 | every corner | trimdec, comparator |
+| clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.28, 1.20 | ff_hot | clockgen, schematic |
+| por_release (own) | 2 to 5 us | 5.44 | ss_cold: missed, pending | por, schematic |
 
-## Design notes
+The drawn amp1 is 35.6 x 48.4 um (1722 um2) and adds 293 fF of wiring capacitance. DRC (KLayout
+deck and Magic) and LVS are clean in `signoff run signoff/int1.toml`, whose own row gives amp1
+48.7 dB of gain at ff_hot on the extracted netlist.
 
-- Every switch is lvt. Standard-threshold gates are nearly off at mid-rail at ss_cold
-  (1.62 V, -40 C), where the unit transmission gate reads about 240 kohm at 0.8 V.
-- A deselected trim unit is held at VCM by one minimum lvt pfet driven by its select line;
-  Cs_X keeps a transmission gate for its hold. The trim decoder is a pre-decode of the upper and
-  lower bits followed by one AOI21 and one inverter per line.
-- Both amplifiers are the self-biased "new inverter" (Wang's dissertation, "Micro Power
-  Delta-Sigma Analog-to-Digital Converters based on Novel Self-Biased Inverter Amplifiers",
-  section V.B): shared source degeneration driven from the output common mode, lvt cascodes
-  biased by level-shifted replica stacks. The degeneration that gives -13 dB of common-mode gain
-  also caps the output current, so large steps slew; amp1 is sized for 0.4 % large-step error at
-  ss_cold. Its current spreads 3.1 times between tt (16.8 uA) and ss_cold (5.4 uA), both from
-  the `amp1` bench on the schematic.
-- The common-mode refresh capacitor meets only the amplifier gates in P1, never the floating
-  right plates, so floating sampling keeps the input common mode away from the amplifier bias.
-- vcmgen is a replica half of amp1 with its input tied to its output; it sits 35-105 mV above the
-  amplifiers' output common mode, which gives the P cascodes their headroom at ff_hot.
-- The power-on reset releases 2.0 us (ff_hot) to 5.4 us (ss_cold) after the supply ramp
-  (`por` bench, schematic). The plan
-  asked for 2 to 5 us; ss_cold is 0.4 us late and stands in `signoff/pending`.
+![amp1 layout](doc/amp1_layout.png)
+
+### Recorded sweeps
+
+These runs are longer than CI allows. Each is a make target, and its result is recorded here.
+
+- `make crossings` (`sweeps/crossings.toml`, schematic, the project's rows on each block's
+  shortest bench at ss, 1.98 V, -40 C; ff, 1.62 V, 125 C; ss devices with low res and cap; ff
+  devices with high res and cap): every row holds except amp1's gain over its swing at ff,
+  1.62 V, 125 C, 45.0 dB against the own 46 dB margin (52.7 dB small-signal, the locked 40 dB
+  holds). It is listed in `signoff/pending`. amp2 draws 5.71 uA with ff devices and high res and
+  cap, over its 5 uA budget, which is judged at tt only.
+- `make settle-sweep` (both ranges at input common modes 0.6, 0.8 and 1.2 V at every corner):
+  range B settles to at least 33.8 time constants in eight of nine cases (least at ss_cold and
+  1.2 V). At ff_hot with 1.2 V inputs the run fails: the left plate of trim unit 16 never comes
+  within 1e-4 of its final value in the sampling phase, so its measure finds nothing. The case is
+  listed in `signoff/pending`.
+- `make modulator-sweep` and `make mean-mismatch` are written and not run yet.
 
 ## Running it
 
@@ -114,10 +120,10 @@ make demo    # the modulator at the typical corner at +-half scale; prints each 
 make test    # netlists from the schematics, unit tests, and signoff run on signoff/ibads.toml
 ```
 
-`.ci/run` installs the packages it uses, runs `make test` with an empty home folder, and prints
-`signoff/pending`. A modulator run (130 us of transistor-level transient) takes 20-25 minutes on
-one thread, and the sign-off runs 16 of them, so CI takes about an hour on 8 cores, twice its
-30-minute aim.
+`.ci/run` installs the packages it uses, runs `make test` with an empty home folder, prints
+`signoff/pending`, and then prints its wall time and the processor time of every tool it ran. A
+modulator run (130 us of transistor-level transient) takes 21 to 29 minutes of one core, the
+longest at ss_cold, and CI carries only the six that the locked rows need.
 
 ## Files
 
