@@ -24,7 +24,17 @@ Cp1eb P1EB 0 50f
 Cp1d P1D 0 50f
 Cp1db P1DB 0 50f
 
-.save v(VDD) v(CLK) v(P1) v(P1B) v(P1E) v(P1EB) v(P1D) v(P1DB) v(P2A) v(P2AB) v(P2) v(P2B)
+* reference selector with a positive decision held, so DP follows P1D through its gates; the
+* DAC switches on DP are off only once DP is, so g1 counts DP too (refsel is symmetric, DN alike)
+Vq QS 0 {vdd}
+Rq QS Q 1k
+Xref VDD VSS P1D Q DP DPB DN DNB refsel
+Cdp DP 0 50f
+Cdpb DPB 0 50f
+Cdn DN 0 50f
+Cdnb DNB 0 50f
+
+.save v(VDD) v(CLK) v(P1) v(P1B) v(P1E) v(P1EB) v(P1D) v(P1DB) v(P2A) v(P2AB) v(P2) v(P2B) v(DP) v(DPB)
 
 .control
 set num_threads=1
@@ -56,6 +66,10 @@ meas tran p1e_off when v(P1E)=$&lo fall=1 from=$&tf to=$&te
 meas tran p1eb_off when v(P1EB)=$&hi rise=1 from=$&tf to=$&te
 meas tran p1d_off when v(P1D)=$&lo fall=1 from=$&tf to=$&te
 meas tran p1db_off when v(P1DB)=$&hi rise=1 from=$&tf to=$&te
+let dp_off = bad
+let dpb_off = bad
+meas tran dp_off when v(DP)=$&lo fall=1 from=$&tf to=$&te
+meas tran dpb_off when v(DPB)=$&hi rise=1 from=$&tf to=$&te
 meas tran p2a_on when v(P2A)=$&lo rise=1 from=$&tf to=$&te
 meas tran p2ab_on when v(P2AB)=$&hi fall=1 from=$&tf to=$&te
 meas tran p2_on when v(P2)=$&lo rise=1 from=$&tf to=$&te
@@ -94,6 +108,7 @@ meas tran p1e_on when v(P1E)=$&lo rise=1 from=$&te to=1300n
 meas tran p1eb_on when v(P1EB)=$&hi fall=1 from=$&te to=1300n
 
 let ok1 = (p1_off gt 0) and (p1b_off gt 0) and (p1e_off gt 0) and (p1eb_off gt 0) and (p1d_off gt 0) and (p1db_off gt 0)
+let ok1 = ok1 and (dp_off gt 0) and (dpb_off gt 0)
 let ok1 = ok1 and (p2a_on gt 0) and (p2ab_on gt 0) and (p2_on gt 0) and (p2b_on gt 0)
 let ok2 = (p2a_off gt 0) and (p2ab_off gt 0) and (p1_on gt 0) and (p1b_on gt 0) and (p1e_on gt 0) and (p1eb_on gt 0)
 let ok3 = (p1e_fall gt 0) and (p1_fall gt 0) and (p2a_rise gt 0) and (p2_rise gt 0) and (p2_fall gt 0)
@@ -106,6 +121,8 @@ if ok1
   let off1 = (off1 + p1db_off + abs(off1 - p1db_off)) / 2
   let off1 = (off1 + p1e_off + abs(off1 - p1e_off)) / 2
   let off1 = (off1 + p1eb_off + abs(off1 - p1eb_off)) / 2
+  let off1 = (off1 + dp_off + abs(off1 - dp_off)) / 2
+  let off1 = (off1 + dpb_off + abs(off1 - dpb_off)) / 2
   let on1 = (p2a_on + p2ab_on - abs(p2a_on - p2ab_on)) / 2
   let g1_ns = 1e9 * (on1 - off1)
   let on1 = (p2_on + p2b_on - abs(p2_on - p2b_on)) / 2

@@ -38,9 +38,11 @@ First round
      - high
      - Input, P2A and select gates are lvt and sized for range B at ss_cold and 0.8 V, source
        resistance included; each select gate's RC equals that of the unit it serves.
-     - ``settle`` bench at every corner, row ``range_b_settling``: 26.6 tau for range B at
-       ss_cold and 0.8 V (schematic, sign-off run). Not built yet: the locked ``gain_ratio_trimmed`` row (ratio bench) and the
-       common-mode sweep of both ranges at every corner.
+     - ``settle`` bench at every corner, row ``range_b_settling`` at 0.8 V: 39.0 tau for range B
+       at ss_cold (schematic, after the P2A short). ``make settle-sweep`` (0.6, 0.8 and 1.2 V at
+       every corner): at least 33.8 tau in eight of nine cases; at ff_hot and 1.2 V the measure
+       of trim unit 16 found no crossing of 1e-4, so that case is open in ``signoff/pending``.
+       Not built yet: the locked ``gain_ratio_trimmed`` row (ratio bench).
    * - R4. P2A could overlap P1, P1E and P1D at the fast corner, tying the inputs and the
        references to VCM before the sample.
      - high
@@ -131,26 +133,36 @@ in CI did not cover. Figures are from ``signoff sim`` on the schematic unless a 
    * - F2. CI did not fit a 2-core machine: 16 modulator runs of 20-25 minutes, about
        350 core-minutes.
      - medium
-     - CI carries eight modulator runs (the six of the locked rows, ``mean_near_full_scale``
-       at ff_hot and ``mean_range_b`` at ss_cold); the other points of those own rows are the
-       make target ``modulator-sweep``.
-     - ``.ci/run`` prints its wall time and the simulation core-minutes.
+     - CI carries seven modulator runs: the six of the locked rows and ``mean_range_b`` at
+       ss_cold. The other points of the own modulator rows are the make target
+       ``modulator-sweep``. The modulator deck runs at reltol = 2e-3, which took 27 % off the
+       run time; over the first 40 us at tt every decision, the power within 0.1 % and the
+       integrator outputs within 3 mV stayed as at the default tolerance.
+     - ``.ci/run`` prints its wall time and the processor time of every tool it ran.
    * - F3. Cs_A and Cr1 used different units (4.86 and 4.85 um), so b1 / a1 = 1.004.
      - medium
      - Cs_A, Cr1 and Cf1 (and int2's capacitors) use the same 4.86 um unit.
-     - Own row ``mean_corrected`` (the 256-clock mean corrected by the first integrator's change
-       over the window) at every corner; the mismatch row of the Cs_A to Cr1 ratio.
+     - ``int1_ratio`` bench (int1 alone over four clocks, schematic): b1 / a1 within 0.002 % of 1
+       at tt and ff_hot. Mismatch row ``int1_ratio_mismatch``, 8 samples at tt: -0.038 to
+       0.033 % at 3 sigma. Own row ``mean_corrected`` at every corner.
    * - F4. Offset of -1.01 % FS at ff_hot with 0.6 V inputs, -1.56 % FS on the locked mean row at
        -0.4 V.
      - medium
-     - See the results of ``mean_corrected`` below.
-     - Own row ``mean_corrected`` at every corner.
+     - The source was the floating short (P1E): one ``tgd``, whose dummies sit on its B side only,
+       so at the sampling instant they took charge from RPN alone. int1 alone showed -0.14 % FS
+       at tt, -0.44 % at ff and 27 C, -0.48 % at tt and 125 C, -0.88 % at ff_hot. A second
+       ``tgd`` turned round in parallel puts the same dummies on RPP (int2 got the same pair).
+     - Own row ``int1_offset`` (``int1_ratio`` bench, every corner): -0.07 % FS at ff_hot, -0.03 %
+       at tt. Own row ``mean_corrected`` (modulator, amp1 extracted): from -0.93 % FS to
+       -0.08 % at ff_hot; 0.10 % at worst over the locked points of every corner.
 
 Review of the common-mode change
 --------------------------------
 
 The change of F1 was read by one reviewer who had no part in it, with the specification and the
 changed design, before it was built. The reviewer used hand charge balances and no simulation.
+By those estimates the headroom at input common modes of 0.6 and 1.2 V, the charge injection of
+the new shorts, the DC path of every floating node, start-up and range B hold.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +180,8 @@ changed design, before it was built. The reviewer used hand charge balances and 
      - The change was built and range B at ss_cold with 1.2 V inputs is run in CI (own row
        ``mean_range_b``). A run of the old circuit with a stiff VCM was not made; it is needed
        only if the row still fails.
-     - Own row ``mean_range_b`` at ss_cold.
+     - Own row ``mean_range_b`` at ss_cold with 1.2 V inputs: 0 % FS after the change (corrected
+       mean 0.23 % FS), against -26.6 % FS before. No second cause was found.
    * - C2. The common-mode networks of ``loop1`` and ``loop2`` tied the sampling capacitors to
        VCM. After the change their left plates float in common mode, so the common-mode load of
        the summing node falls and the feedback fraction rises.
@@ -187,5 +200,5 @@ changed design, before it was built. The reviewer used hand charge balances and 
    * - C4. An overlap of P2A with P1 or P1D would now short INP to INN or REFP to REFN.
      - low
      - The measured gaps at ff_hot (g1 1.28 ns, g2 1.20 ns) keep the phases apart.
-     - Rows ``clock_gap_g1`` and ``clock_gap_g2``. Not measured yet: the gap to DP and DN, which
-       lag P1D by two gates of refsel.
+     - ``clockgen`` bench now holds refsel and counts DP in g1: row ``clock_gap_g1`` 1.09 ns at
+       ff_hot (1.28 ns without DP), ``clock_gap_g2`` 1.20 ns.

@@ -82,7 +82,7 @@ model, the ratio bench, the extracted first integrator as a whole.
 | amp2 rows (own) | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | amp2, schematic |
 | range_b_settling (own) | >= 10 tau | 39.0 | ss_cold, 0.8 V common mode | settle, schematic |
 | trim_decode, comparator_sign (own) | 0 errors | 0 | every corner | trimdec, comparator |
-| clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.28, 1.20 | ff_hot | clockgen, schematic |
+| clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.09, 1.20 | ff_hot (g1 counts the DAC gates) | clockgen, schematic |
 | por_release (own) | 2 to 5 us | 5.44 | ss_cold: missed, pending | por, schematic |
 
 The drawn amp1 is 35.6 x 48.4 um (1722 um2) and adds 293 fF of wiring capacitance. DRC (KLayout
@@ -108,22 +108,57 @@ These runs are longer than CI allows. Each is a make target, and its result is r
   listed in `signoff/pending`.
 - `make modulator-sweep` and `make mean-mismatch` are written and not run yet.
 
+## Design notes
+
+- Every switch is lvt. Standard-threshold gates are nearly off at mid-rail at ss_cold
+  (1.62 V, -40 C), where the unit transmission gate reads about 240 kohm at 0.8 V.
+- A deselected trim unit is held at VCM by one minimum lvt pfet driven by its select line;
+  Cs_X keeps a transmission gate for its hold. The trim decoder is a pre-decode of the upper and
+  lower bits followed by one AOI21 and one inverter per line.
+- Both amplifiers are the self-biased "new inverter" (Wang's dissertation, "Micro Power
+  Delta-Sigma Analog-to-Digital Converters based on Novel Self-Biased Inverter Amplifiers",
+  section V.B): shared source degeneration driven from the output common mode, lvt cascodes
+  biased by level-shifted replica stacks. The degeneration that gives -13 dB of common-mode gain
+  also caps the output current, so large steps slew; amp1 is sized for 0.4 % large-step error at
+  ss_cold. Its current spreads 3.1 times between tt (16.8 uA) and ss_cold (5.4 uA), both from
+  the `amp1` bench on the schematic.
+- The common-mode refresh capacitor meets only the amplifier gates in P1, never the floating
+  right plates, so floating sampling keeps the input common mode away from the amplifier bias.
+- In P2A the left plates of each capacitor pair (sampling bank, Cr1, Cs2, Cr2) are shorted to
+  each other, not tied to VCM. Only differential charge moves, so no signal capacitor returns
+  its common-mode charge to vcmgen, and VCM stays put whatever the input common mode (`vcmshift`
+  bench: 0.04 mV between inputs at 0.6 and 1.2 V). A step of the input common mode moves the
+  summing nodes by tens of millivolts until the refresh restores them over about 25 us, so the
+  input common mode should be settled before the reset releases.
+- The floating short (P1E) is a pair of dummy-compensated gates turned against each other, so
+  their dummies take equal charge from both right plates. With one gate, the dummies' charge
+  gave -0.88 % FS of offset at ff_hot.
+- vcmgen is a replica half of amp1 with its input tied to its output; it sits 35-105 mV above the
+  amplifiers' output common mode, which gives the P cascodes their headroom at ff_hot.
+- The power-on reset releases 2.0 us (ff_hot) to 5.4 us (ss_cold) after the supply ramp
+  (`por` bench, schematic). The plan asked for 2 to 5 us; ss_cold is 0.4 us late and stands in
+  `signoff/pending`.
+
 ## Running it
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with NumPy
-and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout,
+netgen, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item
 is listed in `signoff/pending`.
 
 ```
+make         # netlists from the schematics and the layout into build/
 make demo    # the modulator at the typical corner at +-half scale; prints each bitstream mean
-make test    # netlists from the schematics, unit tests, and signoff run on signoff/ibads.toml
+make test    # everything above, unit tests, and signoff run on every configuration in signoff/
+make sweeps  # the recorded sweeps below CI: modulator-sweep, settle-sweep, mean-mismatch,
+             # startup-checks; make crossings runs the corner crossings
 ```
 
 `.ci/run` installs the packages it uses, runs `make test` with an empty home folder, prints
 `signoff/pending`, and then prints its wall time and the processor time of every tool it ran. A
-modulator run (130 us of transistor-level transient) takes 21 to 29 minutes of one core, the
-longest at ss_cold, and CI carries only the six that the locked rows need.
+modulator run (130 us of transistor-level transient) took 26 to 29 minutes of one core at the
+default tolerance, the longest at ss_cold; the deck now runs at reltol = 2e-3, about a quarter
+faster. CI carries seven modulator runs: the six of the locked rows and range B at ss_cold.
 
 ## Files
 
@@ -132,6 +167,8 @@ longest at ss_cold, and CI carries only the six that the locked rows need.
 | `xschem/` | leaf cells: amp1, amp2, vcmgen, por, tg, tgd, capbank1, trimdec, comparator, srlatch, clockgen, refsel |
 | `spice/` | levels above: int1, int2, ibads |
 | `benches/` | ngspice decks, and the figure script of the modulator bench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the figure script, and their test inputs in `tests/cases/` |
-| `doc/` | design review table, design failures |
+| `layout/` | Magic scripts of the drawn cells, and the script of the layout picture |
+| `signoff/` | the sign-off configurations (`ibads.toml` of kind models, `int1.toml` of kind analog for the drawn core), the locked limits and the pending list |
+| `sweeps/` | configurations of the recorded sweeps that CI does not run |
+| `tests/` | unit tests of the figure script, their test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures, layout picture |

@@ -105,6 +105,18 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   an nfet's gate contact 0.045 um closer to its diffusion than a pfet's (hw + 0.275 against
   hw + 0.32 um), which left a 0.06 um metal1 gap under MBNT. Fix: the script keeps one
   contact height for each device type.
+- **int1's ratio was 2.1 % off at ss_cold in the first cut.** The bottom plates ran on nine
+  metal2 tracks 0.3 um apart under every row of the array, so the left plates coupled to
+  each other and to X1P by 220 to 270 fF a pair (CRLP 0.78 pF in all, against 0.5 pF of Cr1),
+  and the DAC path no longer settled like the input path. Fix: each column has its own
+  metal2 tracks 1.2 um apart, only as long as its units need, down to buses under the ring.
+  The error is now within 0.04 % at the three corners.
+- **amp1 moved by 5 nm inside int1.** Read back from its .mag, amp1's generated devices were
+  placed 5 nm off their first positions, which gave licon.9 errors in int1 only. Fix: int1
+  reads amp1 from its GDS with `gds readonly`, and writes no .mag.
+- **Short nfets could not share strips at their own pitch.** At 0.44 um their 0.33 um gate heads
+  broke poly.2 and li.3 (882 errors). Fix: multi-finger nfets of L = 0.15 um are separate
+  fingers 1 um apart.
 
 ## Mismatch benches
 
