@@ -9,26 +9,27 @@ xbank VDD VSS INP INN VCM RPP RPN P1 P1B P2A P2AB SX SXB S1 S2 S3 S4 S5 S6 S7 S8
 + SB1 SB2 SB3 SB4 SB5 SB6 SB7 SB8 SB9 SB10 SB11 SB12 SB13 SB14 SB15 SB16 SB17 SB18 SB19 SB20 SB21 SB22 SB23 SB24 SB25 SB26 SB27 SB28 SB29 SB30 SB31 capbank1
 
 * DAC CAPACITORS, CR1 = CS_A
-xcrp0 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrp1 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrp2 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrp3 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrp4 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrp5 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrp6 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrp7 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrp8 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrp9 CRLP RPP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn0 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn1 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn2 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn3 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn4 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn5 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn6 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn7 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn8 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
-xcrn9 CRLN RPN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+* Top plate on the right-plate node, as in the bank.
+xcrp0 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrp1 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrp2 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrp3 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrp4 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrp5 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrp6 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrp7 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrp8 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrp9 RPP CRLP sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn0 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn1 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn2 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn3 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn4 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn5 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn6 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn7 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn8 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
+xcrn9 RPN CRLN sky130_fd_pr__cap_mim_m3_1 w=4.86 l=4.86
 
 * DAC SWITCHES
 * D = 1 puts REFN on the P side, so a positive decision pulls s1 down.
@@ -242,13 +243,4 @@ xrrn RPN VCM RST RSTB VDD VSS tgd
 * The INP half drives OUTN, so X1P is OUTN.
 xamp VDD VSS SUMP SUMN X1N X1P X1N X1P amp1
 
-* WIRE LOAD ESTIMATES
-cwsp SUMP VSS 30f
-cwsn SUMN VSS 30f
-cwrp RPP VSS 40f
-cwrn RPN VSS 40f
-cwcp CRLP VSS 15f
-cwcn CRLN VSS 15f
-cwop X1P VSS 30f
-cwon X1N VSS 30f
 .ends int1

@@ -146,3 +146,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   at ff and 27 C; int1 alone over four clocks, schematic). Fix: a second `tgd` turned round in
   parallel, which gives -0.07 % FS at ff_hot and -0.03 % at tt on the same run. int2's short got
   the same pair.
+- **The extracted first integrator shows 0.99 % FS of offset at ss_cold.** The `int1_ratio`
+  bench reads 0.18 % FS on the schematic. The drawn cell puts about 0.5 pF of wiring on each
+  output and summing node (X1P 528 fF, SUMP 487 fF), against 30-40 fF estimated. With the
+  extracted wiring removed from a copy of the netlist the figure is 0.15 %, with only the summing
+  and right-plate wiring removed 0.37 %, with only the output wiring removed 0.49 %, so amp1 at
+  ss_cold no longer finishes its transfer. Not mended yet: the row `int1_offset` stands in
+  `signoff/pending`.
