@@ -23,8 +23,12 @@ First round
        P2, shared in P1) and a power-on reset that shorts Cf and ties summing and right-plate
        nodes to VCM through the ramp.
      - Locked rows ``startup_cm`` and ``startup_toggle`` at every corner (modulator bench).
-       Not run yet: the start-up runs with the summing nodes preset to 0 V and VDD, and the
-       hold run with a forced leakage current at ff_hot.
+       ``make startup-checks`` at ss_cold, summing nodes pulled to 0 V or to VDD through 1 kohm
+       for the whole ramp: both fail. The integrator outputs stay at that rail after the reset
+       (bitstream mean -150 and -55 % FS, 6.4 and 7.9 uW against 19 uW), while the locked
+       ``startup_cm`` figure reads 18 mV, since it compares each common mode with its own final
+       value. The cause is not found yet and the case is open in ``signoff/pending``. The hold
+       run with 1 nA drawn from every summing node at ff_hot has no result yet.
    * - R2. A binary trim of 1 x 1 um units misses the 0.3 % step at the 15-to-16 carry in about
        half of 8-sample runs.
      - high
@@ -63,7 +67,8 @@ First round
      - Systematic error held to 1 %: amp1 at least 46 dB at every corner, systematic offset at
        most 0.8 mV, Cs_A / Cr1 within 0.2 %, reference settling within 0.1 %.
      - Locked mean rows at every corner; ``amp1`` bench prints gain and offset at every corner
-       (row ``amp1_gain_margin``). Not run yet: the 16-sample mismatch run of the mean.
+       (row ``amp1_gain_margin``). ``make mean-mismatch`` (16 samples) is written; it has no
+       result yet.
 
 Second round
 ------------

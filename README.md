@@ -85,9 +85,16 @@ model, the ratio bench, the extracted first integrator as a whole.
 | clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.09, 1.20 | ff_hot (g1 counts the DAC gates) | clockgen, schematic |
 | por_release (own) | 2 to 5 us | 5.44 | ss_cold: missed, pending | por, schematic |
 
-The drawn amp1 is 35.6 x 48.4 um (1722 um2) and adds 293 fF of wiring capacitance. DRC (KLayout
-deck and Magic) and LVS are clean in `signoff run signoff/int1.toml`, whose own row gives amp1
-48.7 dB of gain at ff_hot on the extracted netlist.
+The first integrator is drawn whole in Magic (`layout/int1.tcl`, amp1 from `layout/amp1.tcl`):
+282.7 x 288.0 um. The Cs_A, Cr1, Cs_X and Cf1 units of both sides share one common-centroid
+array of 4.86 um MIM units with a ring of dummies, the 1 x 1 um trim units sit in a row below it
+with their select and hold gates, the switches in a column on each side, amp1 above the array.
+amp1 alone is 35.6 x 48.4 um with interdigitated input pairs. DRC (KLayout deck and Magic) and
+LVS are clean in `signoff run signoff/int1.toml`, whose rows give, on the extracted netlist, amp1
+48.7 dB of gain at ff_hot and b1 / a1 within 0.031 % of 1 at every corner. Its capacitance-only
+extraction replaces the schematic of int1 in every bench of `signoff/ibads.toml`.
+
+![first integrator layout](doc/int1_layout.png)
 
 ![amp1 layout](doc/amp1_layout.png)
 
@@ -106,7 +113,12 @@ These runs are longer than CI allows. Each is a make target, and its result is r
   1.2 V). At ff_hot with 1.2 V inputs the run fails: the left plate of trim unit 16 never comes
   within 1e-4 of its final value in the sampling phase, so its measure finds nothing. The case is
   listed in `signoff/pending`.
-- `make modulator-sweep` and `make mean-mismatch` are written and not run yet.
+- `make startup-checks` (ss_cold, +0.4 V, every summing node pulled to 0 V or to VDD through
+  1 kohm until the ramp ends): both runs fail. The integrator outputs stay at the rail after the
+  reset, the bitstream mean reads -150 and -55 % FS and the power falls to 6.4 and 7.9 uW. The
+  cause is not found yet; the case is listed in `signoff/pending`. The leakage hold run at
+  ff_hot in the same target has no result yet.
+- `make modulator-sweep` and `make mean-mismatch` are written and not run on this revision.
 
 ## Design notes
 

@@ -153,3 +153,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   and right-plate wiring removed 0.37 %, with only the output wiring removed 0.49 %, so amp1 at
   ss_cold no longer finishes its transfer. Not mended yet: the row `int1_offset` stands in
   `signoff/pending`.
+- **The integrators stay at a rail after a start-up from an extreme state.** `make
+  startup-checks` pulls every summing node to 0 V or to VDD through 1 kohm until the end of the
+  supply ramp (ss_cold). After the reset releases, both integrators' outputs stay at that rail,
+  the bitstream holds -1 or wanders (-150 and -55 % FS) and the supply power drops from 19 to
+  6-8 uW. Through the reset gates the pull also reaches VCM and the amplifier outputs, so either
+  vcmgen or the amplifiers keep a second, low-current state. The locked start-up rows do not see
+  it, because `startup_cm_mv` compares each common mode with its own final value. Not mended
+  yet: `review_r1_runs` stands in `signoff/pending`.
