@@ -27,7 +27,9 @@ First round
        for the whole ramp: both fail. The integrator outputs stay at that rail after the reset
        (bitstream mean -150 and -55 % FS, 6.4 and 7.9 uW against 19 uW), while the locked
        ``startup_cm`` figure reads 18 mV, since it compares each common mode with its own final
-       value. The cause is not found yet and the case is open in ``signoff/pending``. The hold
+       value. Own row ``vcmgen_startup`` (vcmgen alone on the ramp) shows the likely cause: vcmgen has
+       no start-up device and stays at 0.05-0.21 V with no current at every corner. Both are open
+       in ``signoff/pending``. The hold
        run with 1 nA drawn from every summing node at ff_hot has no result yet.
    * - R2. A binary trim of 1 x 1 um units misses the 0.3 % step at the 15-to-16 carry in about
        half of 8-sample runs.

@@ -84,6 +84,7 @@ model, the ratio bench, the extracted first integrator as a whole.
 | trim_decode, comparator_sign (own) | 0 errors | 0 | every corner | trimdec, comparator |
 | clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.09, 1.20 | ff_hot (g1 counts the DAC gates) | clockgen, schematic |
 | por_release (own) | 2 to 5 us | 5.44 | ss_cold: missed, pending | por, schematic |
+| vcmgen_startup (own) | >= 0.6 V | 0.05 | ss_cold and tt (0.21 ff_hot): missed, pending | vcmgen_start, schematic |
 
 The first integrator is drawn whole in Magic (`layout/int1.tcl`, amp1 from `layout/amp1.tcl`):
 282.7 x 288.0 um. The Cs_A, Cr1, Cs_X and Cf1 units of both sides share one common-centroid
@@ -116,7 +117,8 @@ These runs are longer than CI allows. Each is a make target, and its result is r
 - `make startup-checks` (ss_cold, +0.4 V, every summing node pulled to 0 V or to VDD through
   1 kohm until the ramp ends): both runs fail. The integrator outputs stay at the rail after the
   reset, the bitstream mean reads -150 and -55 % FS and the power falls to 6.4 and 7.9 uW. The
-  cause is not found yet; the case is listed in `signoff/pending`. The leakage hold run at
+  likely cause is vcmgen, which has no start-up device and does not start by itself (row
+  `vcmgen_startup`); both are listed in `signoff/pending`. The leakage hold run at
   ff_hot in the same target has no result yet.
 - `make modulator-sweep` and `make mean-mismatch` are written and not run on this revision.
 

@@ -161,3 +161,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   vcmgen or the amplifiers keep a second, low-current state. The locked start-up rows do not see
   it, because `startup_cm_mv` compares each common mode with its own final value. Not mended
   yet: `review_r1_runs` stands in `signoff/pending`.
+- **vcmgen has no start-up device and does not start by itself.** Alone on a 10 us supply ramp
+  (`vcmgen_start` bench, schematic) it stays in its zero-current state: VCM 0.05 V at tt and
+  ss_cold, 0.21 V at ff_hot. In the modulator VCM comes up only because the reset paths and the
+  amplifiers lift it, and with the summing nodes held at a rail through the ramp it stays off,
+  which is the likely cause of the failed start-up checks above. Not mended yet: the row
+  `vcmgen_startup` stands in `signoff/pending`.
