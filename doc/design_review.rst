@@ -30,7 +30,9 @@ First round
        value. Own row ``vcmgen_startup`` (vcmgen alone on the ramp) shows the likely cause: vcmgen has
        no start-up device and stays at 0.05-0.21 V with no current at every corner. Both are open
        in ``signoff/pending``. The hold
-       run with 1 nA drawn from every summing node at ff_hot has no result yet.
+       run with 1 nA drawn from every summing node at ff_hot (a hundred times the leakage
+       estimate) holds: integrator common modes within 10.7 mV of their final values, corrected
+       mean -0.28 % FS, as without the current.
    * - R2. A binary trim of 1 x 1 um units misses the 0.3 % step at the 15-to-16 carry in about
        half of 8-sample runs.
      - high

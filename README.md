@@ -118,8 +118,9 @@ These runs are longer than CI allows. Each is a make target, and its result is r
   1 kohm until the ramp ends): both runs fail. The integrator outputs stay at the rail after the
   reset, the bitstream mean reads -150 and -55 % FS and the power falls to 6.4 and 7.9 uW. The
   likely cause is vcmgen, which has no start-up device and does not start by itself (row
-  `vcmgen_startup`); both are listed in `signoff/pending`. The leakage hold run at
-  ff_hot in the same target has no result yet.
+  `vcmgen_startup`); both are listed in `signoff/pending`. The hold run in the same
+  target (ff_hot, 1 nA drawn from every summing node) holds: integrator common modes within
+  10.7 mV, corrected mean -0.28 % FS.
 - `make modulator-sweep` and `make mean-mismatch` are written and not run on this revision.
 
 ## Design notes

@@ -167,3 +167,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   amplifiers lift it, and with the summing nodes held at a rail through the ramp it stays off,
   which is the likely cause of the failed start-up checks above. Not mended yet: the row
   `vcmgen_startup` stands in `signoff/pending`.
+- **The planted amp1 fault stopped being caught.** It changed amp1's schematic, but once int1 was
+  drawn every bench simulates amp1 from the extracted layout, so no figure moved. Fix: the planted
+  circuit fault is now in the trim decoder, which stays a schematic, and is caught by
+  `trim_decode`.
