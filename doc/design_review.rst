@@ -136,18 +136,20 @@ in CI did not cover. Figures are from ``signoff sim`` on the schematic unless a 
        tying them to VCM, so only differential charge moves. VCM now carries only the
        common-mode refresh and static holds.
      - Own row ``vcm_shift`` (``vcmshift`` bench, both integrators switching in range B, VCM at
-       1.2 V inputs minus VCM at 0.6 V): 240.3 mV at ss_cold before the change, -0.034 mV
-       after it, -0.042 mV at ff_hot. Locked mean and start-up rows at every corner (corners
-       now ss_cold at 1.2 V and ff_hot at 0.6 V), own row ``mean_range_b`` at ss_cold.
+       1.2 V inputs minus VCM at 0.6 V): 240.3 mV at ss_cold before the change (schematic, an
+       8 us form of the bench), -0.034 mV after it on the schematic, 0.10 mV with the extracted
+       first integrator. Locked mean and start-up rows at every corner (corners
+       now ss_cold at 1.2 V and ff_hot at 0.6 V), row ``mean_range_b`` at ss_cold (``make modulator-sweep``).
    * - F2. CI did not fit a 2-core machine: 16 modulator runs of 20-25 minutes, about
        350 core-minutes.
      - medium
-     - CI carries seven modulator runs: the six of the locked rows and ``mean_range_b`` at
-       ss_cold. The other points of the own modulator rows are the make target
-       ``modulator-sweep``. The modulator deck runs at reltol = 2e-3, which took 27 % off the
-       run time; over the first 40 us at tt every decision, the power within 0.1 % and the
+     - CI carries the six modulator runs of the locked rows. The own modulator rows are the make
+       target ``modulator-sweep``. The modulator deck runs at reltol = 2e-3, which took 27 % off
+       the run time; over the first 40 us at tt every decision, the power within 0.1 % and the
        integrator outputs within 3 mV stayed as at the default tolerance.
-     - ``.ci/run`` prints its wall time and the processor time of every tool it ran.
+     - ``.ci/run`` prints its wall time and the processor time of every tool it ran. Its
+       clean-clone run took 48.1 minutes and 305 core-minutes with seven modulator runs and the
+       extracted first integrator, past the budget; open in ``signoff/pending``.
    * - F3. Cs_A and Cr1 used different units (4.86 and 4.85 um), so b1 / a1 = 1.004.
      - medium
      - Cs_A, Cr1 and Cf1 (and int2's capacitors) use the same 4.86 um unit.
@@ -189,8 +191,10 @@ the new shorts, the DC path of every floating node, start-up and range B hold.
      - The change was built and range B at ss_cold with 1.2 V inputs is run in CI (own row
        ``mean_range_b``). A run of the old circuit with a stiff VCM was not made; it is needed
        only if the row still fails.
-     - Own row ``mean_range_b`` at ss_cold with 1.2 V inputs: 0 % FS after the change (corrected
-       mean 0.23 % FS), against -26.6 % FS before. No second cause was found.
+     - Row ``mean_range_b`` at ss_cold with 1.2 V inputs: 0 % FS after the change on the
+       schematic (corrected mean 0.23 % FS), 0.78 % FS with the extracted first integrator,
+       against -26.6 % FS before. No second cause was found. The row is now in
+       ``make modulator-sweep``.
    * - C2. The common-mode networks of ``loop1`` and ``loop2`` tied the sampling capacitors to
        VCM. After the change their left plates float in common mode, so the common-mode load of
        the summing node falls and the feedback fraction rises.

@@ -37,54 +37,57 @@ trim units selected by the code, so code 16 gives Cs_B = 2 Cs_A.
 
 ## Results
 
-Figures below come from ngspice through `signoff sim` on the configuration in `signoff/`, at tt
-(1.8 V, 27 C, input common mode 0.9 V), ss_cold (1.62 V, -40 C, 1.2 V) and ff_hot (1.98 V,
-125 C, 0.6 V). amp1 is drawn: every bench that holds amp1 simulates its extracted layout
-(capacitance only). The rest of the circuit is simulated from the schematics, with junction
-areas and estimated wire loads. The modulator figures are from the eight modulator runs of
-`signoff sim signoff/ibads.toml modulator` on this revision; the other figures from
-`signoff sim` of their benches at the three corners. Unmet rows and parts not built yet are
-listed in `signoff/pending`, so the sign-off verdict is SIGNOFF OPEN, not PASS. Not run yet: the
-model, the ratio bench, the extracted first integrator as a whole.
+Figures below come from the sign-off run of `.ci/run` on a clean clone of this revision's
+layout and circuits, at tt (1.8 V, 27 C, input common mode 0.9 V), ss_cold (1.62 V, -40 C,
+1.2 V) and ff_hot (1.98 V, 125 C, 0.6 V). The first integrator, amp1 included, is drawn: every
+bench that holds it simulates its capacitance-only extraction. The rest of the circuit is
+simulated from the schematics, with junction areas and estimated wire loads. Unmet rows and
+parts not built yet are listed in `signoff/pending`, so the sign-off verdict is SIGNOFF OPEN,
+not PASS. Not built yet: the model, the ratio bench, the decimator.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
-| mean_typical | -2 to 2 % FS | 0.78 | tt, +0.4 V | modulator, amp1 extracted |
-| mean_corners | -2 to 2 % FS | 0.78 | tt +0.4 V, ss_cold -0.4 V | modulator, amp1 extracted |
+| mean_typical | -2 to 2 % FS | 0.78 | tt, -0.4 V | modulator, int1 extracted |
+| mean_corners | -2 to 2 % FS | 0.78 | tt, ss_cold and ff_hot, one 256-clock step | modulator, int1 extracted |
 | model_agreement | -2 to 2 % FS | not built |  | pending: model |
-| amp1_dm_gain | >= 40 dB | 48.7 | ff_hot (59.0 tt, 57.8 ss_cold) | amp1, extracted |
+| amp1_dm_gain | >= 40 dB | 48.7 | ff_hot (59.0 tt, 57.7 ss_cold) | amp1, extracted |
 | amp1_cm_gain | <= 0 dB | -12.7 | ff_hot | amp1, extracted |
-| int1_cm_pm | >= 45 deg | 90.5 | ss_cold, worse of P1 and P2 | loop1, amp1 schematic |
-| int1_dm_pm | >= 45 deg | 86.0 | ff_hot, worse of P1 and P2 | loop1, amp1 schematic |
+| int1_cm_pm | >= 45 deg | 89.7 | ss_cold, worse of P1 and P2 | loop1, amp1 extracted |
+| int1_dm_pm | >= 45 deg | 85.4 | ff_hot, worse of P1 and P2 | loop1, amp1 extracted |
 | int2_cm_pm | >= 45 deg | 83.1 | ff_hot | loop2, schematic |
 | int2_dm_pm | >= 45 deg | 88.7 | ss_cold | loop2, schematic |
-| startup_cm | <= 100 mV | 31.9 | ss_cold, +0.4 V | modulator, amp1 extracted |
-| startup_toggle | <= 20 us | 10.9 | ss_cold, +0.4 V (0 at tt and ff_hot) | modulator, amp1 extracted |
-| power | <= 80 uW | 50.5 | tt | modulator, amp1 extracted |
-| power_stretch (stretch) | <= 40 uW | 50.5 | tt | modulator: missed |
+| startup_cm | <= 100 mV | 29.5 | ss_cold, +0.4 V | modulator, int1 extracted |
+| startup_toggle | <= 20 us | 8.2 | ss_cold, +0.4 V (0 at tt and ff_hot) | modulator, int1 extracted |
+| power | <= 80 uW | 68.2 | tt, -0.4 V | modulator, int1 extracted |
+| power_stretch (stretch) | <= 40 uW | 68.2 | tt | modulator: missed |
 | sndr, sndr_stretch | >= 70 dB, >= 76 dB | not built |  | pending: model |
 | gain_ratio_trimmed, untrimmed, trim_step, trim_range | | not built |  | pending: ratio bench |
 | decimator rows and flow rows | | not built |  | pending: decimator |
-| mean_near_full_scale (own) | -2 to 2 % FS | 0.16 | ff_hot, -0.72 V | modulator, amp1 extracted |
-| mean_range_b (own) | -2 to 2 % FS | 0 | ss_cold, 1.2 V common mode, +0.2 V | modulator, amp1 extracted |
-| mean_corrected (own) | -1 to 1 % FS | 0.23 | ss_cold range B; 0.10 ss_cold range A, -0.08 ff_hot | modulator, amp1 extracted |
-| vcm_shift (own) | +-10 mV | -0.04 | ff_hot (-0.03 ss_cold) | vcmshift, schematic |
-| int1_offset (own) | +-0.3 % FS | -0.07 | ff_hot (-0.03 tt) | int1_ratio, schematic |
+| mean_corrected (own) | -1 to 1 % FS | -0.27 | ss_cold and ff_hot, +0.4 V | modulator, int1 extracted |
+| vcm_shift (own) | +-10 mV | 0.10 | ss_cold | vcmshift, int1 extracted |
+| int1_offset (own) | +-0.3 % FS | 0.99 | ss_cold: missed, pending (-0.22 ff_hot, -0.10 tt) | int1_ratio, int1 extracted |
 | amp1_gain_margin (own) | >= 46 dB | 48.7 | ff_hot | amp1, extracted |
 | amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, extracted |
 | amp1_current (own) | <= 25 uA | 16.8 | tt | amp1, extracted |
 | amp1_settling (own) | >= 5 tau | 7.3 | ss_cold | amp1, extracted |
-| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | 0.09 | tt | amp1_vos, schematic |
-| amp1_offset_sigma (own, reported) | | 2.02 mV | tt, 200 samples | amp1_vos, schematic |
+| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | -0.25 | tt | amp1_vos, extracted |
+| amp1_offset_sigma (own, reported) | | 2.29 mV | tt, 200 samples | amp1_vos, extracted |
 | comparator_offset_sigma (own) | <= 10 mV | 5.1 | tt, 8 samples | comparator_offset, schematic |
 | comparator_hysteresis (own) | +-10 mV | 4.1 | tt, 8 samples | comparator_offset, schematic |
-| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.038 to 0.033 | tt, 8 samples | int1_ratio, schematic |
+| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.064 to 0.051 | tt, 8 samples | int1_ratio, int1 extracted |
 | amp2 rows (own) | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | amp2, schematic |
 | range_b_settling (own) | >= 10 tau | 39.0 | ss_cold, 0.8 V common mode | settle, schematic |
 | trim_decode, comparator_sign (own) | 0 errors | 0 | every corner | trimdec, comparator |
 | clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.09, 1.20 | ff_hot (g1 counts the DAC gates) | clockgen, schematic |
 | por_release (own) | 2 to 5 us | 5.44 | ss_cold: missed, pending | por, schematic |
 | vcmgen_startup (own) | >= 0.6 V | 0.05 | ss_cold and tt (0.21 ff_hot): missed, pending | vcmgen_start, schematic |
+
+The extracted wiring raised the power at tt from 50.5 uW (schematic first integrator, same
+bench) to 68.2 uW, the clock and switch lines of the drawn cell being switched every period.
+The own rows mean_near_full_scale and mean_range_b moved to `make modulator-sweep`; on the
+schematic first integrator they read 0.16 % FS (ff_hot, -0.72 V) and 0 % FS (range B at ss_cold
+with 1.2 V inputs), and with the extracted one, in the clean-clone run above, range B
+read 0.78 % FS.
 
 The first integrator is drawn whole in Magic (`layout/int1.tcl`, amp1 from `layout/amp1.tcl`):
 282.7 x 288.0 um. The Cs_A, Cr1, Cs_X and Cf1 units of both sides share one common-centroid
@@ -102,6 +105,8 @@ extraction replaces the schematic of int1 in every bench of `signoff/ibads.toml`
 ### Recorded sweeps
 
 These runs are longer than CI allows. Each is a make target, and its result is recorded here.
+The three below were made before the first integrator was drawn, on its schematic (amp1
+extracted in the start-up checks, schematic in the crossings).
 
 - `make crossings` (`sweeps/crossings.toml`, schematic, the project's rows on each block's
   shortest bench at ss, 1.98 V, -40 C; ff, 1.62 V, 125 C; ss devices with low res and cap; ff
@@ -170,10 +175,12 @@ make sweeps  # the recorded sweeps below CI: modulator-sweep, settle-sweep, mean
 ```
 
 `.ci/run` installs the packages it uses, runs `make test` with an empty home folder, prints
-`signoff/pending`, and then prints its wall time and the processor time of every tool it ran. A
-modulator run (130 us of transistor-level transient) took 26 to 29 minutes of one core at the
-default tolerance, the longest at ss_cold; the deck now runs at reltol = 2e-3, about a quarter
-faster. CI carries seven modulator runs: the six of the locked rows and range B at ss_cold.
+`signoff/pending`, and then prints its wall time and the processor time of every tool it ran.
+CI carries the six modulator runs of the locked rows. With the extracted first integrator a
+modulator run takes 35 to 40 minutes of one core when eight run together. The clean-clone run
+of `.ci/run` (seven modulator runs then, and other simulations on the machine at the same time)
+took 48.1 minutes and 305 core-minutes, past the 30 minutes and 200 core-minutes that CI is
+allowed; this stands in `signoff/pending`.
 
 ## Files
 

@@ -171,3 +171,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   drawn every bench simulates amp1 from the extracted layout, so no figure moved. Fix: the planted
   circuit fault is now in the trim decoder, which stays a schematic, and is caught by
   `trim_decode`.
+- **CI took 48 minutes and 305 core-minutes.** With the extracted first integrator (1922 wiring
+  capacitors) a modulator run takes 35 to 40 core-minutes when eight run together, against 26 to
+  29 on the schematic. Tried: Gear 2 at reltol = 2e-3 (kept, about a quarter faster with the same
+  decisions over 40 us); dropping the extracted capacitors under 1 fF (5 % faster over 15 us, not
+  kept); trapezoidal integration (40 % faster over the first 40 us on the schematic, but over a
+  whole run with the extracted integrator still unfinished after 22 core-minutes, not kept). CI
+  now carries only the six modulator runs of the locked rows. The budget is not met yet:
+  `ci_budget` stands in `signoff/pending`.
