@@ -147,9 +147,9 @@ in CI did not cover. Figures are from ``signoff sim`` on the schematic unless a 
        target ``modulator-sweep``. The modulator deck runs at reltol = 2e-3, which took 27 % off
        the run time; over the first 40 us at tt every decision, the power within 0.1 % and the
        integrator outputs within 3 mV stayed as at the default tolerance.
-     - ``.ci/run`` prints its wall time and the processor time of every tool it ran. Its
-       clean-clone run took 48.1 minutes and 305 core-minutes with seven modulator runs and the
-       extracted first integrator, past the budget; open in ``signoff/pending``.
+     - ``.ci/run`` prints its wall time and the processor time of every tool it ran. Its last
+       clean-clone run, six modulator runs with the extracted first integrator, took
+       37.9 minutes and 254.1 core-minutes, past the budget; open in ``signoff/pending``.
    * - F3. Cs_A and Cr1 used different units (4.86 and 4.85 um), so b1 / a1 = 1.004.
      - medium
      - Cs_A, Cr1 and Cf1 (and int2's capacitors) use the same 4.86 um unit.

@@ -177,10 +177,10 @@ make sweeps  # the recorded sweeps below CI: modulator-sweep, settle-sweep, mean
 `.ci/run` installs the packages it uses, runs `make test` with an empty home folder, prints
 `signoff/pending`, and then prints its wall time and the processor time of every tool it ran.
 CI carries the six modulator runs of the locked rows. With the extracted first integrator a
-modulator run takes 35 to 40 minutes of one core when eight run together. The clean-clone run
-of `.ci/run` (seven modulator runs then, and other simulations on the machine at the same time)
-took 48.1 minutes and 305 core-minutes, past the 30 minutes and 200 core-minutes that CI is
-allowed; this stands in `signoff/pending`.
+modulator run takes 30 to 40 minutes of one core. The last clean-clone run of `.ci/run` ended in
+SIGNOFF OPEN for `ibads.toml` and SIGNOFF PASS for `int1.toml`, and took 37.9 minutes and
+254.1 core-minutes, past the 30 minutes and 200 core-minutes that CI is allowed; this stands in
+`signoff/pending`.
 
 ## Files
 

@@ -177,5 +177,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   decisions over 40 us); dropping the extracted capacitors under 1 fF (5 % faster over 15 us, not
   kept); trapezoidal integration (40 % faster over the first 40 us on the schematic, but over a
   whole run with the extracted integrator still unfinished after 22 core-minutes, not kept). CI
-  now carries only the six modulator runs of the locked rows. The budget is not met yet:
+  now carries only the six modulator runs of the locked rows, and its last run took 37.9 minutes and
+  254.1 core-minutes. The budget is not met yet:
   `ci_budget` stands in `signoff/pending`.
