@@ -54,17 +54,6 @@ proc strip {x0 pitch j} {
     return [expr {$x0 - $pitch / 2.0 + $j * $pitch}]
 }
 
-# Tap strip: contact region x1..x2, y1..y2 (0.17 um across), diffusion 0.12 around it
-proc tap {kind x1 y1 x2 y2} {
-    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
-    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
-    rect $diff [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
-    rect $cont $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    rect mcon $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
-}
-
 proc ring {kind x1 y1 x2 y2} {
     set c 0.085
     tap $kind [expr {$x1 - $c}] [expr {$y1 - $c}] [expr {$x2 + $c}] [expr {$y1 + $c}]

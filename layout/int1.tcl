@@ -40,17 +40,6 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-# Tap strip: contact region x1..x2, y1..y2 (0.17 um across), diffusion 0.12 around it
-proc tap {kind x1 y1 x2 y2} {
-    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
-    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
-    rect $diff [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
-    rect $cont $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    rect mcon $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
-}
-
 # Ccm unit centred on x, y: capm side s, metal3 plate 0.17 beyond it, and a metal3 strip
 # on side hand (-1 left, +1 right) for the via2 of its bottom plate
 proc mim {x y s hand} {
