@@ -19,7 +19,7 @@ build/xschem/%.spice: xschem/%.sch
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/amp1.gds build/layout/int1.gds
+layout: build/layout/amp1.gds build/layout/int1.gds build/layout/int1.spice
 
 # Magic reads commands from stdin after its script, so stdin is closed.
 build/layout/amp1.gds: layout/amp1.tcl layout/procs.tcl
@@ -33,6 +33,15 @@ build/layout/int1.gds: layout/int1.tcl layout/procs.tcl build/layout/amp1.gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null >build/int1_layout.log 2>&1
 	@test -s $@ || { echo "Magic wrote no int1.gds"; cat build/int1_layout.log; exit 1; }
+
+# The simulation netlist of int1, flat, parallel fingers joined; signoff checks it against the
+# schematic.
+build/layout/int1.spice: layout/int1_extract.tcl layout/merge_fingers.py build/layout/int1.gds
+	rm -f $@ build/layout/int1.flat.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/int1_extract.tcl </dev/null >../int1_extract.log 2>&1
+	@grep -q '^\.subckt int1_flat ' build/layout/int1.flat.spice || { echo "Magic wrote no int1 netlist"; cat build/int1_extract.log; exit 1; }
+	python3 layout/merge_fingers.py build/layout/int1.flat.spice build/layout/int1.joined.spice
+	sed 's/^\.subckt int1_flat /.subckt int1 /' build/layout/int1.joined.spice >$@
 
 layout-png: build/layout/amp1.gds build/layout/int1.gds
 	klayout -zz -r layout/amp1_png.py -rd gds=build/layout/amp1.gds -rd png=doc/amp1_layout.png

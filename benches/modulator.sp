@@ -64,7 +64,10 @@ iln2 xdut.xint2.sum2n 0 {ileak}
 * Gear keeps the supply current free of the trapezoidal rule's ringing. reltol = 2e-3 takes a
 * quarter off the run time; over the first 40 us at tt it kept every decision, the power within
 * 0.1 % and the integrator outputs within 3 mV of the default tolerance.
-.options method=gear maxord=2 reltol=2e-3
+* KLU takes another quarter off with the extracted first integrator. A looser chgtol (1e-13)
+* would halve the run but lets the second integrator's 50 fF reference charge go unchecked:
+* the loop then fell into 26-clock limit cycles at tt.
+.options method=gear maxord=2 reltol=2e-3 klu
 .control
 set num_threads=1
 tran 1n 130.5u 0 10n

@@ -67,7 +67,8 @@ Cx2p X2P 0 20f
 Cx2n X2N 0 20f
 
 .save v(VCM) v(X1P) v(X1N) v(X2P) v(X2N)
-.options method=gear maxord=2
+* KLU: a third faster on the extracted first integrator, VCM within 0.01 mV
+.options method=gear maxord=2 klu
 
 .control
 set num_threads=1

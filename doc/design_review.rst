@@ -24,11 +24,13 @@ First round
        nodes to VCM through the ramp.
      - Locked rows ``startup_cm`` and ``startup_toggle`` at every corner (modulator bench).
        ``make startup-checks`` at ss_cold, summing nodes pulled to 0 V or to VDD through 1 kohm
-       for the whole ramp: both fail. The integrator outputs stay at that rail after the reset
-       (bitstream mean -150 and -55 % FS, 6.4 and 7.9 uW against 19 uW), while the locked
-       ``startup_cm`` figure reads 18 mV, since it compares each common mode with its own final
-       value. Own row ``vcmgen_startup`` (vcmgen alone on the ramp) shows the likely cause: vcmgen has
-       no start-up device and stays at 0.05-0.21 V with no current at every corner. Both are open
+       for the whole ramp. First run: both failed, the integrator outputs stayed at that rail
+       after the reset (bitstream mean -150 and -55 % FS), because vcmgen had no start-up
+       device (own row ``vcmgen_startup``: VCM 0.05-0.21 V alone on the ramp). With the two
+       start-up devices in vcmgen (``vcmgen_startup`` met, 0.763 V at ss_cold) and the extracted
+       first integrator: from 0 V it recovers (``startup_cm`` 22.1 mV, toggle 13.6 us, corrected
+       mean -0.28 % FS); from VDD it recovers too late (``startup_cm`` 326.9 mV, toggle 19.9 us,
+       mean -3.1 % FS), since vcmgen takes about 23 us at ss_cold to come back from VDD. Open
        in ``signoff/pending``. The hold
        run with 1 nA drawn from every summing node at ff_hot (a hundred times the leakage
        estimate) holds: integrator common modes within 10.7 mV of their final values, corrected

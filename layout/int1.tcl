@@ -607,14 +607,23 @@ foreach net {VDD VSS INP INN REFP REFN VCM P1 P1B P1E P1EB P2A P2AB P2 P2B DP DP
     port make $index
     incr index
 }
+# port numbers follow the schematic: S1-S31, then SB1-SB31, then the outputs
 for {set k 1} {$k <= 31} {incr k} {
-    foreach net [list S$k SB$k] x [list [tilex $k] [expr {[tilex $k] - 2.1}]] {
+    foreach net [list S$k SB$k] x [list [tilex $k] [expr {[tilex $k] - 2.1}]] index [list [expr {23 + $k}] [expr {54 + $k}]] {
         setbox [expr {$x - 0.1}] [expr {$yTrim + $yBottom}] [expr {$x + 0.1}] [expr {$yTrim + $yBottom + 0.2}]
         label $net c metal2
+        port make $index
     }
 }
-foreach net {X1P X1N} x {-5.0 5.0} {
+foreach net {X1P X1N} x {-5.0 5.0} index {86 87} {
     setbox [expr {$x - 0.1}] [expr {$yAmp + 20.9}] [expr {$x + 0.1}] [expr {$yAmp + 21.1}]
+    label $net c metal4
+    port make $index
+}
+
+# summing nodes named for the benches that probe them
+foreach net {SUMP SUMN} x {-14.6 14.6} {
+    setbox [expr {$x - 0.1}] [expr {$yAmp - 2.1}] [expr {$x + 0.1}] [expr {$yAmp - 1.9}]
     label $net c metal4
 }
 

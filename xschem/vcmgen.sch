@@ -158,4 +158,17 @@ C {devices/lab_pin.sym} 1010 670 0 1 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 1010 730 0 1 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 970 700 0 0 {name=l111 lab=VCM}
 C {devices/lab_pin.sym} 1010 700 0 1 {name=l112 lab=VSS}
-T {about 1 uA; a clock's charge (about 0.1 pC) moves VCM < 10 mV} -400 -600 0 0 0.25 0.25 {}
+T {1.6 uA at tt; a clock's charge (about 0.1 pC) moves VCM < 10 mV} -400 -600 0 0 0.25 0.25 {}
+T {start-up: the bias has two off states, VCM near VSS (XMBPL off, PCAS floats up to XP and cuts XMPC) and VCM near VDD (XMBNL off, NCAS falls to XN and cuts XMNC); each device below conducts only in one of them} 0 850 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 950 0 0 {name=MSUP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 920 0 1 {name=l113 lab=PCAS}
+C {devices/lab_pin.sym} 20 980 0 1 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} -20 950 0 0 {name=l115 lab=VCM}
+C {devices/lab_pin.sym} 20 950 0 1 {name=l116 lab=PCAS}
+T {VCM low: pulls PCAS to VCM + |Vtp|, XMPC conducts. Running, PCAS is 0.11-0.22 V below VCM: off, 1 pA at tt, 1.1 nA at ff 125 C 1.62 V (|Vtp| 0.15 V there). Body at PCAS, own n-well: body at VDD took VCM to 0.6 V 17 us after the ramp at ss_cold, not 7. L = 1: L = 0.5 leaked 9 nA at ff 125 C} 60 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MSUN L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l118 lab=NCAS}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l119 lab=VCM}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l120 lab=VSS}
+T {VCM high: pulls NCAS to VCM - Vtn, XMNC conducts. Running, NCAS is -0.01..+0.10 V from VCM with 0.75-1.2 V of body bias: off, 2 pA at tt, 50 pA at ff_hot. W = 4: back from VCM at VDD in 23 us at ss_cold (29 us at W = 0.42)} 60 1140 0 0 0.2 0.2 {}

@@ -80,7 +80,7 @@ not PASS. Not built yet: the model, the ratio bench, the decimator.
 | trim_decode, comparator_sign (own) | 0 errors | 0 | every corner | trimdec, comparator |
 | clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.09, 1.20 | ff_hot (g1 counts the DAC gates) | clockgen, schematic |
 | por_release (own) | 2 to 5 us | 5.44 | ss_cold: missed, pending | por, schematic |
-| vcmgen_startup (own) | >= 0.6 V | 0.05 | ss_cold and tt (0.21 ff_hot): missed, pending | vcmgen_start, schematic |
+| vcmgen_startup (own) | >= 0.6 V | 0.763 | ss_cold (0.930 tt, 1.124 ff_hot) | vcmgen_start, schematic |
 
 The extracted wiring raised the power at tt from 50.5 uW (schematic first integrator, same
 bench) to 68.2 uW, the clock and switch lines of the drawn cell being switched every period.
@@ -96,7 +96,13 @@ with their select and hold gates, the switches in a column on each side, amp1 ab
 amp1 alone is 35.6 x 48.4 um with interdigitated input pairs. DRC (KLayout deck and Magic) and
 LVS are clean in `signoff run signoff/int1.toml`, whose rows give, on the extracted netlist, amp1
 48.7 dB of gain at ff_hot and b1 / a1 within 0.031 % of 1 at every corner. Its capacitance-only
-extraction replaces the schematic of int1 in every bench of `signoff/ibads.toml`.
+extraction replaces the schematic of int1 in every bench of `signoff/ibads.toml`. The project
+makes that netlist itself (`layout/int1_extract.tcl`, flat, as signoff's), and
+`layout/merge_fingers.py` joins the parallel fingers of each drawn device into one instance of
+m fingers with their mean junction area and the kit's mult for mismatch: 280 transistors in
+place of 474, which halves a modulator run with the same time points. Signoff's LVS matches it
+against the schematic, and on `int1_ratio` it gives signoff's own extraction's figures to four
+digits at every corner.
 
 ![first integrator layout](doc/int1_layout.png)
 
@@ -120,12 +126,14 @@ extracted in the start-up checks, schematic in the crossings).
   within 1e-4 of its final value in the sampling phase, so its measure finds nothing. The case is
   listed in `signoff/pending`.
 - `make startup-checks` (ss_cold, +0.4 V, every summing node pulled to 0 V or to VDD through
-  1 kohm until the ramp ends): both runs fail. The integrator outputs stay at the rail after the
-  reset, the bitstream mean reads -150 and -55 % FS and the power falls to 6.4 and 7.9 uW. The
-  likely cause is vcmgen, which has no start-up device and does not start by itself (row
-  `vcmgen_startup`); both are listed in `signoff/pending`. The hold run in the same
-  target (ff_hot, 1 nA drawn from every summing node) holds: integrator common modes within
-  10.7 mV, corrected mean -0.28 % FS.
+  1 kohm until the ramp ends), run with the extracted first integrator after vcmgen got its
+  start-up devices. From 0 V the modulator recovers (startup_cm 22.1 mV, toggle 13.6 us, mean
+  -0.78 % FS, corrected -0.28 %). From VDD it recovers too late: startup_cm reads 326.9 mV,
+  toggle 19.9 us, mean -3.1 % FS (corrected -1.08 %), because vcmgen needs about 23 us at
+  ss_cold to come back from VDD. This case is listed in `signoff/pending`. Before the start-up
+  devices both runs stayed at the rail (-150 and -55 % FS). The hold run in the same target
+  (ff_hot, 1 nA drawn from every summing node) holds: integrator common modes within 10.7 mV,
+  corrected mean -0.28 % FS.
 - `make modulator-sweep` and `make mean-mismatch` are written and not run on this revision.
 
 ## Design notes
@@ -154,7 +162,10 @@ extracted in the start-up checks, schematic in the crossings).
   their dummies take equal charge from both right plates. With one gate, the dummies' charge
   gave -0.88 % FS of offset at ff_hot.
 - vcmgen is a replica half of amp1 with its input tied to its output; it sits 35-105 mV above the
-  amplifiers' output common mode, which gives the P cascodes their headroom at ff_hot.
+  amplifiers' output common mode, which gives the P cascodes their headroom at ff_hot. Its bias
+  has two off states (VCM at VSS cuts the P cascode, VCM at VDD the N cascode). Two start-up
+  devices with their gates at VCM, each conducting only in one of those states, pull the cascode
+  bias line; running, they carry 1 pA at tt and 1.1 nA at ff, 125 C, 1.62 V.
 - The power-on reset releases 2.0 us (ff_hot) to 5.4 us (ss_cold) after the supply ramp
   (`por` bench, schematic). The plan asked for 2 to 5 us; ss_cold is 0.4 us late and stands in
   `signoff/pending`.

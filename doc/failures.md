@@ -155,18 +155,26 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   `signoff/pending`.
 - **The integrators stay at a rail after a start-up from an extreme state.** `make
   startup-checks` pulls every summing node to 0 V or to VDD through 1 kohm until the end of the
-  supply ramp (ss_cold). After the reset releases, both integrators' outputs stay at that rail,
-  the bitstream holds -1 or wanders (-150 and -55 % FS) and the supply power drops from 19 to
-  6-8 uW. Through the reset gates the pull also reaches VCM and the amplifier outputs, so either
-  vcmgen or the amplifiers keep a second, low-current state. The locked start-up rows do not see
-  it, because `startup_cm_mv` compares each common mode with its own final value. Not mended
-  yet: `review_r1_runs` stands in `signoff/pending`.
+  supply ramp (ss_cold). After the reset released, both integrators' outputs stayed at that rail,
+  the bitstream held -1 or wandered (-150 and -55 % FS) and the supply power dropped from 19 to
+  6-8 uW. The locked start-up rows do not see it, because `startup_cm_mv` compares each common
+  mode with its own final value. Cause: vcmgen had no start-up device (next entry). With it, the
+  start from 0 V recovers (corrected mean -0.28 % FS); the start from VDD still comes back too
+  late for the window (startup_cm 327 mV, toggle 19.9 us), because vcmgen needs about 23 us at
+  ss_cold to leave VDD. Not mended yet: `review_r1_runs` stands in `signoff/pending`.
 - **vcmgen has no start-up device and does not start by itself.** Alone on a 10 us supply ramp
-  (`vcmgen_start` bench, schematic) it stays in its zero-current state: VCM 0.05 V at tt and
-  ss_cold, 0.21 V at ff_hot. In the modulator VCM comes up only because the reset paths and the
-  amplifiers lift it, and with the summing nodes held at a rail through the ramp it stays off,
-  which is the likely cause of the failed start-up checks above. Not mended yet: the row
-  `vcmgen_startup` stands in `signoff/pending`.
+  (`vcmgen_start` bench, schematic) it stayed in its zero-current state: VCM 0.05 V at tt and
+  ss_cold, 0.21 V at ff_hot. With VCM low, XMBPL (gate at VCM) is off, PCAS floats up to XP and
+  the P cascode is cut. The mirror state exists too: held at VDD through 1 kohm until 12 us, VCM
+  stayed there at tt and ss_cold, because XMBNL is then off and NCAS falls to XN. Fix: two
+  devices with their gates at VCM, XMSUP (pfet, PCAS to VSS) and XMSUN (nfet, VDD to NCAS), each
+  conducting only in one of the off states. VCM now reads 0.930, 0.763 and 1.124 V at tt, ss_cold
+  and ff_hot on the same bench, within 0.07 mV of its value when started from outside.
+  - The first cut, XMSUP at W = 0.42 um with its body at VDD, reached 0.6 V only 28 us after the
+    ramp at ss_cold: it loses its drive near VCM = 0.4 V, before XMBPL turns on at 0.55-0.6 V at
+    -40 C. With W = 4 um and the body at PCAS in its own n-well it takes 7.2 us.
+  - W = 2 um, L = 0.5 um started fastest but leaked 9 nA at ff, 125 C, 1.62 V, where its |Vtp| is
+    0.13 V. L = 1 um leaks 1.1 nA there.
 - **The planted amp1 fault stopped being caught.** It changed amp1's schematic, but once int1 was
   drawn every bench simulates amp1 from the extracted layout, so no figure moved. Fix: the planted
   circuit fault is now in the trim decoder, which stays a schematic, and is caught by
@@ -180,3 +188,25 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   now carries only the six modulator runs of the locked rows, and its last run took 37.9 minutes and
   254.1 core-minutes. The budget is not met yet:
   `ci_budget` stands in `signoff/pending`.
+- **CI still took 37.9 minutes and 254.1 core-minutes.** Over the first 25 us of the modulator
+  at ff_hot with the extracted first integrator (one ngspice thread), the matrix load took 231 of
+  337 s: device evaluation, not the solver. Signoff's extraction writes each drawn finger as its
+  own transistor (474 in int1, against 308 in the schematic). Tried:
+  - chgtol = 1e-13 with KLU: 2.2 times faster, but the loop changed. At tt, -0.4 V, the bitstream
+    fell into 26-clock limit cycles with runs of 20 equal decisions (`toggle_us` 115 us against
+    0 at the default), and at ss_cold the second integrator swung three times as far. Cr2 holds
+    40 fC, under that tolerance. Not kept.
+  - A 200 ps or 50 ps step limit in the comparator bench in place of 20 ps: 8 times faster, but
+    at ss_cold one 1 mV decision flipped (200 ps) or the run stopped on a too-small time step
+    (50 ps). Not kept.
+  - KLU: 21 % faster on the modulator, a third on `int1_ratio` and `vcmshift`, figures the same
+    to five digits on `int1_ratio`. Kept.
+  - The project's own extraction (`layout/int1_extract.tcl`, flat, as signoff's) with the
+    parallel fingers joined by `layout/merge_fingers.py` into 280 instances of m fingers, each
+    with the mean junction area of its fingers and the kit's mult for its mismatch. With KLU the
+    25 us run took 166 s against 337 s, with the same accepted time points (9,521) as the unjoined
+    netlist. Magic's own `ext2spice merge` was tried first: flattened it keeps one finger's
+    junction area, so the joined devices had 45 % more diffusion than drawn; on the hierarchical
+    cell it wrote the fingers' total area and M on top of it. Not kept. Kept: the joined
+    netlist, whose `int1_ratio` figures match signoff's extraction to four digits at every
+    corner.
