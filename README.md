@@ -47,8 +47,8 @@ not PASS. Not built yet: the model, the ratio bench, the decimator.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
-| mean_typical | -2 to 2 % FS | 0.78 | tt, -0.4 V | modulator, int1 extracted |
-| mean_corners | -2 to 2 % FS | 0.78 | tt, ss_cold and ff_hot, one 256-clock step | modulator, int1 extracted |
+| mean_typical | -2 to 2 % FS | -0.78 | tt, +0.4 V | modulator, int1 extracted |
+| mean_corners | -2 to 2 % FS | -0.78 | tt, +0.4 V (one 256-clock step; -0.78 to 0.78 over all six runs) | modulator, int1 extracted |
 | model_agreement | -2 to 2 % FS | not built |  | pending: model |
 | amp1_dm_gain | >= 40 dB | 48.7 | ff_hot (59.0 tt, 57.7 ss_cold) | amp1, extracted |
 | amp1_cm_gain | <= 0 dB | -12.7 | ff_hot | amp1, extracted |
@@ -56,25 +56,25 @@ not PASS. Not built yet: the model, the ratio bench, the decimator.
 | int1_dm_pm | >= 45 deg | 85.4 | ff_hot, worse of P1 and P2 | loop1, amp1 extracted |
 | int2_cm_pm | >= 45 deg | 83.1 | ff_hot | loop2, schematic |
 | int2_dm_pm | >= 45 deg | 88.7 | ss_cold | loop2, schematic |
-| startup_cm | <= 100 mV | 29.5 | ss_cold, +0.4 V | modulator, int1 extracted |
-| startup_toggle | <= 20 us | 8.2 | ss_cold, +0.4 V (0 at tt and ff_hot) | modulator, int1 extracted |
-| power | <= 80 uW | 68.2 | tt, -0.4 V | modulator, int1 extracted |
-| power_stretch (stretch) | <= 40 uW | 68.2 | tt | modulator: missed |
+| startup_cm | <= 100 mV | 15.1 | ff_hot, +0.4 V | modulator, int1 extracted |
+| startup_toggle | <= 20 us | 5.8 | ss_cold, -0.4 V (0 at tt and ff_hot) | modulator, int1 extracted |
+| power | <= 80 uW | 68.5 | tt, -0.4 V | modulator, int1 extracted |
+| power_stretch (stretch) | <= 40 uW | 68.5 | tt | modulator: missed |
 | sndr, sndr_stretch | >= 70 dB, >= 76 dB | not built |  | pending: model |
 | gain_ratio_trimmed, untrimmed, trim_step, trim_range | | not built |  | pending: ratio bench |
 | decimator rows and flow rows | | not built |  | pending: decimator |
-| mean_corrected (own) | -1 to 1 % FS | -0.27 | ss_cold and ff_hot, +0.4 V | modulator, int1 extracted |
-| vcm_shift (own) | +-10 mV | 0.10 | ss_cold | vcmshift, int1 extracted |
+| mean_corrected (own) | -1 to 1 % FS | -0.29 | ff_hot, +0.4 V (-0.28 to 0.16 over all six runs) | modulator, int1 extracted |
+| vcm_shift (own) | +-10 mV | 0.11 | ss_cold | vcmshift, int1 extracted |
 | int1_offset (own) | +-0.3 % FS | 0.99 | ss_cold: missed, pending (-0.22 ff_hot, -0.10 tt) | int1_ratio, int1 extracted |
 | amp1_gain_margin (own) | >= 46 dB | 48.7 | ff_hot | amp1, extracted |
 | amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, extracted |
 | amp1_current (own) | <= 25 uA | 16.8 | tt | amp1, extracted |
 | amp1_settling (own) | >= 5 tau | 7.3 | ss_cold | amp1, extracted |
-| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | -0.25 | tt | amp1_vos, extracted |
-| amp1_offset_sigma (own, reported) | | 2.29 mV | tt, 200 samples | amp1_vos, extracted |
+| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | -0.12 | tt | amp1_vos, extracted |
+| amp1_offset_sigma (own, reported) | | 2.00 mV | tt, 200 samples | amp1_vos, extracted |
 | comparator_offset_sigma (own) | <= 10 mV | 5.1 | tt, 8 samples | comparator_offset, schematic |
 | comparator_hysteresis (own) | +-10 mV | 4.1 | tt, 8 samples | comparator_offset, schematic |
-| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.064 to 0.051 | tt, 8 samples | int1_ratio, int1 extracted |
+| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.129 to 0.080 | tt, 8 samples | int1_ratio, int1 extracted |
 | amp2 rows (own) | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | amp2, schematic |
 | range_b_settling (own) | >= 10 tau | 39.0 | ss_cold, 0.8 V common mode | settle, schematic |
 | trim_decode, comparator_sign (own) | 0 errors | 0 | every corner | trimdec, comparator |
@@ -83,7 +83,7 @@ not PASS. Not built yet: the model, the ratio bench, the decimator.
 | vcmgen_startup (own) | >= 0.6 V | 0.763 | ss_cold (0.930 tt, 1.124 ff_hot) | vcmgen_start, schematic |
 
 The extracted wiring raised the power at tt from 50.5 uW (schematic first integrator, same
-bench) to 68.2 uW, the clock and switch lines of the drawn cell being switched every period.
+bench) to 66.5-68.5 uW, the clock and switch lines of the drawn cell being switched every period.
 The own rows mean_near_full_scale and mean_range_b moved to `make modulator-sweep`; on the
 schematic first integrator they read 0.16 % FS (ff_hot, -0.72 V) and 0 % FS (range B at ss_cold
 with 1.2 V inputs), and with the extracted one, in the clean-clone run above, range B
@@ -187,11 +187,11 @@ make sweeps  # the recorded sweeps below CI: modulator-sweep, settle-sweep, mean
 
 `.ci/run` installs the packages it uses, runs `make test` with an empty home folder, prints
 `signoff/pending`, and then prints its wall time and the processor time of every tool it ran.
-CI carries the six modulator runs of the locked rows. With the extracted first integrator a
-modulator run takes 30 to 40 minutes of one core. The last clean-clone run of `.ci/run` ended in
-SIGNOFF OPEN for `ibads.toml` and SIGNOFF PASS for `int1.toml`, and took 37.9 minutes and
-254.1 core-minutes, past the 30 minutes and 200 core-minutes that CI is allowed; this stands in
-`signoff/pending`.
+CI carries the six modulator runs of the locked rows; each takes 18 to 21 minutes of one core
+with the joined extraction and KLU. The last clean-clone run of `.ci/run` ended in SIGNOFF OPEN
+for `ibads.toml` (only rows listed in `signoff/pending` fail) and SIGNOFF PASS for
+`int1.toml`, and took 19.3 minutes and 131.7 core-minutes, within the 30 minutes and
+200 core-minutes that CI is allowed.
 
 ## Files
 
