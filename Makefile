@@ -66,11 +66,22 @@ demo: netlists
 clean:
 	rm -rf build
 
+# DECIMATOR
+# Bench and reset test in Icarus, then the stock OpenROAD flow on sky130hd (4 cores, about
+# 2 minutes); each prints the figures that its bench gives the sign-off.
+.PHONY: decimator decimator-flow
+
+decimator:
+	python3 benches/decimator/run_bench.py build/decimator
+
+decimator-flow:
+	python3 flow/run_flow.py build/decimator-flow
+
 # RECORDED SWEEPS
 # Longer than CI allows; their results are recorded in the README, misses too.
-.PHONY: sweeps modulator-sweep settle-sweep mean-mismatch startup-checks
+.PHONY: sweeps modulator-sweep settle-sweep mean-mismatch startup-checks ratio-samples
 
-sweeps: modulator-sweep settle-sweep mean-mismatch startup-checks
+sweeps: modulator-sweep settle-sweep mean-mismatch startup-checks ratio-samples
 
 # Own modulator rows at the points CI leaves out: 0.9 of full scale at every corner, range B at
 # both ends of the input common-mode range at both extreme corners.
@@ -85,6 +96,10 @@ settle-sweep: netlists
 # Sixteen mismatch samples of the modulator at tt, zero input: the random offset.
 mean-mismatch: netlists layout
 	signoff sim sweeps/mean_mismatch.toml modulator --out build/signoff/sweep-mean-mismatch -j 8
+
+# Trim step, reach and trimmed ratio over 30 mismatch samples at tt, extracted first integrator.
+ratio-samples: netlists layout
+	signoff sim sweeps/ratio_samples.toml ratio --out build/signoff/sweep-ratio-samples -j 2
 
 # Start-up with every summing node pulled to 0 V or to VDD through the ramp (ss_cold), and a hold
 # with 1 nA drawn from every summing node, a hundred times the junction leakage estimate (ff_hot).

@@ -35,6 +35,23 @@ trim units selected by the code, so code 16 gives Cs_B = 2 Cs_A.
 | TRIM4 ... TRIM0 | input | range B trim code, 16 nominal |
 | BS | output | bitstream, 1 for a positive decision |
 
+## Decimator
+
+`rtl/decimator.sv` is a sinc-cubed filter that decimates the bitstream by 32: three 17-bit
+integrators at 2.56 MHz, three combs at 80 kHz, 16-bit two's complement words with +32768
+(full scale) clamped to 32767. The word after clock k uses the bits up to k - 3.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | 2.56 MHz clock; BS is sampled on its rising edge |
+| rst | input | 1 | asynchronous reset, active high; clears every register; release in step with clk |
+| bs | input | 1 | modulator bitstream, 1 = +1, 0 = -1 |
+| dout | output | 16 | two's complement word, 80 kS/s, -32768 to 32767 |
+| valid | output | 1 | high for the one clock in 32 that follows each new dout |
+
+The POR output is not synchronous to CLK; a two-flop synchroniser of the reset release belongs
+between `por` and `rst` at the level that joins them, and is not built here.
+
 ## Results
 
 Figures below come from the sign-off run of `.ci/run` on a clean clone of this revision's

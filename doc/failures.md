@@ -210,3 +210,26 @@ Each entry is a failure met while designing, with its cause and the fix that wen
     cell it wrote the fingers' total area and M on top of it. Not kept. Kept: the joined
     netlist, whose `int1_ratio` figures match signoff's extraction to four digits at every
     corner.
+- **The capacitance readout of the ratio bench missed three MIM units.** In batch mode with no
+  analysis, ngspice's "no simulations run" error on stderr landed inside the `show` listing.
+  Fix: `show` writes to a file, `quit` ends the run first, and the reader fails on a device line
+  with no capacitance line.
+- **Magic counts the metal4 over a MIM contact as metal4-to-metal3 overlap.** The capm plane is
+  outside Magic's plane order, so it shields nothing: a lone 4.86 um unit extracts 2.12 fF
+  between its plates on top of the device, a 1 x 1 um unit 0.09 fF, while the kit's model
+  already holds the fringe. On the ratio bench this moves the code-16 ratio by -0.04 % and the
+  trim step by about -0.8 % of itself. Not mended: the bench takes the extraction as it stands.
+- **The trim units carry more wiring than the large units.** At tt code 16 sits about half a
+  step high (untrimmed +0.14 to +0.17 %): the 1 x 1 um units have 6-8 % of wiring against about
+  5 % on the 4.86 um units, so the trim lands on code 15. At ss_cold's high capacitance corner
+  the step grows to 0.317 % (a 1 x 1 um unit grows 17 %, a 4.86 um unit 4 %), and at ff_hot the
+  reach falls to 3.59 %. Both rows are judged at tt only, where they are met.
+- **A decimator reference check assumed that one -1 among +1s lowers a word by twice the
+  kernel's peak (1536).** The bit meets three words at taps 32 apart, not at the peak. Fix: the
+  test checks the total instead; each of the kernel's 32 phases sums to 1024, so the words fall
+  by 2048 in all.
+- **Icarus 13 refused `$urandom(seed + k)` in the reset test** ("seed must be an integer/time
+  variable or a register"). Fix: `$random(seed)` on an int variable.
+- **ORFS leaves `drt_antennas.log` empty after a clean route**, so that file gives no count.
+  Fix: the antenna count is the last `ANT-0002` line of the route log, and a log without one
+  fails.
