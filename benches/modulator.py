@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Modulator bench: the transistor run of benches/modulator.sp, its figures, and the model's
+256-clock mean over the same window from its own block simulations at the corner."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+# the project root ahead of benches/, where model.py would hide the model package
+sys.path[0:1] = [str(ROOT), str(BENCHES)]
+
+import modulator_figures as figures_script  # noqa: E402
+import numpy as np  # noqa: E402
+
+from model import blocks  # noqa: E402
+from model import ibads_model as im  # noqa: E402
+from model.fits import BlockError  # noqa: E402
+
+CELL_INCLUDES = ("spice/int1.spice",)        # a cell: its netlist comes from signoff
+STANDARD = {"CORNER", "PROCESS", "VDD", "TEMP", "SEED", "DIR", "HEADER", "NETLIST", "RES",
+            "CAP", "HBT", "VCM"}
+RESET = "v(xdut.rst)"
+
+
+def run_parameters(environ=os.environ):
+    """Parameters that signoff sets for this run beyond the corner's own (vin, rangeb, ...)."""
+    return {key[len("SIGNOFF_"):].lower(): value for key, value in environ.items()
+            if key.startswith("SIGNOFF_") and key[len("SIGNOFF_"):] not in STANDARD}
+
+
+def modulator_deck(corner, parameters):
+    """benches/modulator.sp with the corner's header and cells, the run's parameters and RST."""
+    lines = (BENCHES / "modulator.sp").read_text().splitlines()
+    out = [lines[0], f".include {corner.header}", f".include {corner.netlist}"]
+    placed = set()
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            path = words[1].replace("$ROOT/", "")
+            if path in CELL_INCLUDES:
+                continue
+            line = f".include {ROOT / path}"
+        elif words and words[0].lower() == ".param":
+            for name, value in parameters.items():
+                line, count = re.subn(rf"(\b{name}\s*=\s*)[^\s]+", rf"\g<1>{value}", line,
+                                      flags=re.IGNORECASE)
+                if count:
+                    placed.add(name)
+        elif words and words[0].lower() in (".save", "wrdata"):
+            line = f"{line} {RESET}"
+        out.append(line)
+    extra = [f".param {name}={value}" for name, value in parameters.items()
+             if name not in placed]
+    return "\n".join(out[:3] + extra + out[3:]) + "\n"
+
+
+def lead_clocks(columns, window_start):
+    """Decisions read between the reset's release and the window's first."""
+    time, supply, clock = columns["time"], columns["v(vdd)"], columns["v(clk)"]
+    reset = columns[RESET]
+    high = reset > supply / 2
+    if not np.any(high):
+        raise BlockError("the reset never rises")
+    released = np.nonzero(high)[0][-1]
+    if released + 1 >= len(time) or time[released + 1] >= window_start:
+        raise BlockError("the reset does not let go before the window")
+    falls = figures_script.clock_edges(time, clock, supply, rising=False)
+    return int(np.count_nonzero((falls > time[released]) & (falls < window_start)))
+
+
+def transistor_figures(corner):
+    columns = figures_script.load(str(corner.folder / "modulator.dat"))
+    if RESET not in columns:
+        raise BlockError(f"modulator.dat lacks {RESET}")
+    result = figures_script.figures(columns)
+    ramp_end = figures_script.constant(columns, "v(par_ramp)")
+    window, _ = figures_script.window_bits(columns["time"], columns["v(clk)"], columns["v(bs)"],
+                                           columns["v(vdd)"], ramp_end + figures_script.STARTUP)
+    vin = figures_script.constant(columns, "v(par_vin)")
+    range_pin = int(round(figures_script.constant(columns, "v(par_range)")))
+    return result, lead_clocks(columns, window[0]), vin, range_pin
+
+
+def main():
+    try:
+        corner = blocks.Corner.from_environment()
+        deck = corner.folder / "modulator.sp"
+        deck.write_text(modulator_deck(corner, run_parameters()))
+        log = corner.folder / "modulator.log"
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        blocks.check_log("modulator", log.read_text(), result.returncode)
+        transistors, lead, vin, range_pin = transistor_figures(corner)
+
+        params, block_figures = blocks.simulate_blocks(corner)
+        model_error = im.model_mean_error_pct(params, vin, range_pin, lead_clocks=lead)
+    except (BlockError, figures_script.MeasureError, OSError, ValueError) as error:
+        print(f"modulator: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in transistors.items():
+        print(f"{name} = {value:.6g}")
+    print(f"lead_clocks = {lead}")
+    print(f"model_mean_error_pct = {model_error:.6g}")
+    print(f"model_error_pct = {model_error - transistors['mean_error_pct']:.6g}")
+    if "toggle_us" not in transistors:
+        print("modulator: the bitstream still holds one value at the end of the run, "
+              "so toggle_us is not printed", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
