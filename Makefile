@@ -43,6 +43,11 @@ build/layout/int1.spice: layout/int1_extract.tcl layout/merge_fingers.py build/l
 	python3 layout/merge_fingers.py build/layout/int1.flat.spice build/layout/int1.joined.spice
 	sed 's/^\.subckt int1_flat /.subckt int1 /' build/layout/int1.joined.spice >$@
 
+# the datasheet's plots, from the last sign-off run
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 doc/plots.py --run build/signoff/ibads --out doc
+
 layout-png: build/layout/amp1.gds build/layout/int1.gds
 	klayout -zz -r layout/amp1_png.py -rd gds=build/layout/amp1.gds -rd png=doc/amp1_layout.png
 	klayout -zz -r layout/amp1_png.py -rd gds=build/layout/int1.gds -rd png=doc/int1_layout.png

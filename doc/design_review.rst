@@ -40,9 +40,13 @@ First round
      - high
      - Unary trim: 31 separate units, TRIM[4:0] decoded statically to a thermometer code
        (``trimdec``); Cs_A = 0.5 pF, so the step is 0.264 % of Cs_B.
-     - ``trimdec`` bench: no decode error over the 64 codes at every corner. Not built yet:
-       the ratio bench behind the locked ``trim_step`` and ``trim_range`` rows, and the
-       30-sample run.
+     - ``trimdec`` bench: no decode error over the 64 codes at every corner. ``ratio`` bench
+       (extracted capacitors with mismatch, 8 samples a corner): ``trim_step`` 0.286 % and
+       ``trim_range`` 4.03 % at tt, ``gain_ratio_trimmed`` within -0.152 % at every corner.
+       ``make ratio-samples`` (30 samples at tt): step 0.2825 to 0.2864 %, reach 4.021 to
+       4.043 %, trimmed error -0.099 to +0.130 %. The step's spread from mismatch is 0.001 %;
+       the trim units' wiring sets its size. At ss_cold's high capacitance corner the step is
+       0.317 %, which the tt-only row does not judge.
    * - R3. Range B loads the shared input switch with twice the capacitance; at ss_cold and an
        input common mode of 0.8 V the path settled to 3.5 tau only.
      - high
@@ -52,7 +56,11 @@ First round
        at ss_cold (schematic, after the P2A short). ``make settle-sweep`` (0.6, 0.8 and 1.2 V at
        every corner): at least 33.8 tau in eight of nine cases; at ff_hot and 1.2 V the measure
        of trim unit 16 found no crossing of 1e-4, so that case is open in ``signoff/pending``.
-       Not built yet: the locked ``gain_ratio_trimmed`` row (ratio bench).
+       Locked ``gain_ratio_trimmed`` met (-0.152 % worst, ratio bench), but that bench reads
+       capacitances and cannot see settling or the input common mode; a charge-transfer check
+       at code 16 (nominal capacitors, not in CI) moved the ratio by up to 0.07 % between 0.6
+       and 1.2 V. The recorded common-mode sweep of the trimmed ratio is open in
+       ``signoff/pending``.
    * - R4. P2A could overlap P1, P1E and P1D at the fast corner, tying the inputs and the
        references to VCM before the sample.
      - high
@@ -66,7 +74,9 @@ First round
      - amp1 sized for at least 5 tau in P2 at ss_cold and at most 25 uA at tt; the locked power
        row is the judge at tt.
      - ``amp1`` bench prints current and settling at every corner; locked ``power`` row.
-       The model's SNDR with simulated settling is not built yet.
+       ``model`` bench (settling fitted from a 10 mV and a 1.6 V step in the transfer-phase
+       network at each corner): SNDR 78.6 dB at ss_cold, 77.0 at tt, 74.8 at ff_hot; the
+       locked 70 dB row holds, the 76 dB stretch misses at ff_hot.
    * - R6. The DC-mean budget undercounted the 256-clock window term, leakage (0.5 / A) and the
        offset referral (3 Vos).
      - medium

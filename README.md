@@ -52,35 +52,86 @@ integrators at 2.56 MHz, three combs at 80 kHz, 16-bit two's complement words wi
 The POR output is not synchronous to CLK; a two-flop synchroniser of the reset release belongs
 between `por` and `rst` at the level that joins them, and is not built here.
 
+## Model
+
+`model/ibads_model.py` runs the loop clock by clock in differential volts, in the order of the
+circuit:
+
+- y[n] = sign(s2[n] - Vos + h/2 y[n-1]), the comparator with its offset Vos and hysteresis h;
+- s1[n+1] = s1[n] + (Cs1 (x[n] + e1[n]) - Cr1 Vr y[n]) / Cf1;
+- s2[n+1] = s2[n] + (Cs2 (s1[n] + e2[n]) - Cr2 Vr y[n]) / Cf2.
+
+Each integrator is solved by charge on its summing node through its amplifier's DC transfer
+curve (finite and nonlinear gain, the leak (Csw + Ccm) / (A Cf) and Ccm's share in P1).
+Incomplete settling follows Wang's dissertation, section III (slewing, then linear settling),
+after a feedthrough kick against the step; the right plates keep Csw / (Cf + Cp + Csw) of the
+shortfall when P2 opens. Noise is an estimate, not a simulation: the sampled kT/C of each switch
+and capacitor, 4 kT (Csw + Ccm) / Cs^2 a clock, plus each amplifier's `.noise` spectrum at its
+summing node, drawn from a fixed seed; ngspice has no periodic noise analysis and its devices
+are silent in transient. SNDR comes from a 65536-point four-term Blackman-Harris FFT of the
+bitstream, the tone on bin 25 (976.6 Hz) at -6 dBFS, bins 4 to 256 less the tone's three on each
+side. The textbook check of the unit tests compares an ideal loop's in-band noise with
+pi^4 / (5 OSR^5) times its quantization noise power (Integrated Analog Systems, lecture 10).
+
+Every parameter comes from block simulations that the same command bench makes at the same
+corner, through the header and netlist that signoff hands over (`model/blocks.py`): the
+capacitors read from int1's extraction (with the wiring beside each) and int2's netlist, each
+amplifier's open-loop DC curve, a 10 mV and a 1.6 V step in its transfer-phase network with the
+real switches (time constant, feedthrough, equivalent slew rate), its `.noise` at the summing
+node, and the comparator's thresholds from a 2 mV-step ramp. No result passes between benches.
+The `modulator` bench runs the transistor deck, its figures, the block simulations and the model
+over the same 256-clock window (`model_error_pct`, the model's mean minus the transistors').
+The `model` bench prints the SNDR.
+
+## Range ratio and trim
+
+`model/trim.py` chooses the trim code: from two DC levels per range it takes each range's gain,
+and picks the code whose ratio B / A is closest to 2; a target outside the codes' reach is
+reported as such. The `ratio` bench reads every capacitor of the extracted first integrator with
+the sample's mismatch (an ngspice run through the sign-off header and netlist), groups the plates
+by the switches that drive them, predicts the corrected 256-clock means of the loop at +-0.4 V in
+range A and +-0.2 V in range B at every code, and runs the trim procedure on them. The kit's MIM
+model and the extracted wiring have no supply or temperature term, so one readout serves the
+trim condition (1.8 V, 27 C) and the corner. The bench sees neither the input common mode nor
+incomplete settling; a charge-transfer check at code 16 moved the ratio by up to 0.07 % between
+input common modes of 0.6 and 1.2 V, which stays listed in `signoff/pending`.
+
 ## Results
 
 Figures below come from the sign-off run of `.ci/run` on a clean clone of this revision's
 layout and circuits, at tt (1.8 V, 27 C, input common mode 0.9 V), ss_cold (1.62 V, -40 C,
 1.2 V) and ff_hot (1.98 V, 125 C, 0.6 V). The first integrator, amp1 included, is drawn: every
 bench that holds it simulates its capacitance-only extraction. The rest of the circuit is
-simulated from the schematics, with junction areas and estimated wire loads. Unmet rows and
-parts not built yet are listed in `signoff/pending`, so the sign-off verdict is SIGNOFF OPEN,
-not PASS. Not built yet: the model, the ratio bench, the decimator.
+simulated from the schematics, with junction areas and estimated wire loads. Model figures
+come from the Python model with its block parameters simulated at the same corner; its noise is
+an estimate. Every locked row is met. Two of the project's own rows are missed (int1_offset and
+por_release below) and stand in `signoff/pending` with the recorded runs still owed, so the
+sign-off verdict is SIGNOFF OPEN, not PASS. The datasheet is `doc/datasheet.md`.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
 | mean_typical | -2 to 2 % FS | -0.78 | tt, +0.4 V | modulator, int1 extracted |
 | mean_corners | -2 to 2 % FS | -0.78 | tt, +0.4 V (one 256-clock step; -0.78 to 0.78 over all six runs) | modulator, int1 extracted |
-| model_agreement | -2 to 2 % FS | not built |  | pending: model |
+| model_agreement | -2 to 2 % FS | 1.56 | tt, +0.4 V (two 0.78 % window steps) | modulator: model and int1 extracted |
 | amp1_dm_gain | >= 40 dB | 48.7 | ff_hot (59.0 tt, 57.7 ss_cold) | amp1, extracted |
 | amp1_cm_gain | <= 0 dB | -12.7 | ff_hot | amp1, extracted |
 | int1_cm_pm | >= 45 deg | 89.7 | ss_cold, worse of P1 and P2 | loop1, amp1 extracted |
 | int1_dm_pm | >= 45 deg | 85.4 | ff_hot, worse of P1 and P2 | loop1, amp1 extracted |
 | int2_cm_pm | >= 45 deg | 83.1 | ff_hot | loop2, schematic |
 | int2_dm_pm | >= 45 deg | 88.7 | ss_cold | loop2, schematic |
-| startup_cm | <= 100 mV | 15.1 | ff_hot, +0.4 V | modulator, int1 extracted |
+| startup_cm | <= 100 mV | 14.8 | ff_hot, +0.4 V | modulator, int1 extracted |
 | startup_toggle | <= 20 us | 5.8 | ss_cold, -0.4 V (0 at tt and ff_hot) | modulator, int1 extracted |
-| power | <= 80 uW | 68.5 | tt, -0.4 V | modulator, int1 extracted |
-| power_stretch (stretch) | <= 40 uW | 68.5 | tt | modulator: missed |
-| sndr, sndr_stretch | >= 70 dB, >= 76 dB | not built |  | pending: model |
-| gain_ratio_trimmed, untrimmed, trim_step, trim_range | | not built |  | pending: ratio bench |
-| decimator rows and flow rows | | not built |  | pending: decimator |
-| mean_corrected (own) | -1 to 1 % FS | -0.29 | ff_hot, +0.4 V (-0.28 to 0.16 over all six runs) | modulator, int1 extracted |
+| power | <= 80 uW | 68.3 | tt, -0.4 V | modulator, int1 extracted |
+| power_stretch (stretch) | <= 40 uW | 68.3 | tt | modulator: missed |
+| sndr | >= 70 dB | 74.8 | ff_hot (77.0 tt, 78.6 ss_cold) | model, blocks at each corner |
+| sndr_stretch (stretch) | >= 76 dB | 74.8 | ff_hot: missed | model |
+| gain_ratio_trimmed | -0.2 to 0.2 % | -0.152 | ss_cold, 8 samples a corner | ratio, int1 extracted |
+| gain_ratio_untrimmed (reported) | | -0.42 to 0.77 | every corner, code 16 | ratio, int1 extracted |
+| trim_step | <= 0.3 % | 0.286 | tt, 8 samples | ratio, int1 extracted |
+| trim_range | >= 3.5 % | 4.03 | tt, 8 samples | ratio, int1 extracted |
+| decimator_bench, decimator_reset | 0 | 0, 0 | 260 words, 6817 output bits read | decimator, RTL in Icarus |
+| decimator_route, setup and hold slack | 0, >= 0 ns | 0, 306.3 ns, 0.224 ns | slow and fast corners, 5 % derate | flow, OpenROAD on sky130hd |
+| mean_corrected (own) | -1 to 1 % FS | -0.29 | ff_hot, +0.4 V (-0.29 to 0.20 over all six runs) | modulator, int1 extracted |
 | vcm_shift (own) | +-10 mV | 0.11 | ss_cold | vcmshift, int1 extracted |
 | int1_offset (own) | +-0.3 % FS | 0.99 | ss_cold: missed, pending (-0.22 ff_hot, -0.10 tt) | int1_ratio, int1 extracted |
 | amp1_gain_margin (own) | >= 46 dB | 48.7 | ff_hot | amp1, extracted |
@@ -151,7 +202,21 @@ extracted in the start-up checks, schematic in the crossings).
   devices both runs stayed at the rail (-150 and -55 % FS). The hold run in the same target
   (ff_hot, 1 nA drawn from every summing node) holds: integrator common modes within 10.7 mV,
   corrected mean -0.28 % FS.
+- `make ratio-samples` (30 mismatch samples at tt, ratio bench): trim step 0.2825 to 0.2864 %,
+  reach 4.021 to 4.043 %, trimmed error -0.099 to +0.130 %, codes 15 and 16.
 - `make modulator-sweep` and `make mean-mismatch` are written and not run on this revision.
+
+### Planted faults
+
+Each is a patch in `tests/faults/` that the sign-off applies to a copy; all four were caught in
+the last clean-clone run.
+
+| fault | caught by |
+|---|---|
+| trim decoder: a complement line taken from the wrong thermometer line | `trim_decode` |
+| second integrator: DAC switches on the other decision line (model SNDR about 45 dB) | `sndr` |
+| decimator: the second comb's delay loaded from the wrong stage | `decimator_bench` |
+| amp1 layout: a metal strip on the wrong net | LVS in `signoff/int1.toml` |
 
 ## Design notes
 
@@ -190,7 +255,8 @@ extracted in the start-up checks, schematic in the crossings).
 ## Running it
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout,
-netgen, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a last line of
+netgen, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
+Python 3 with NumPy and pytest (matplotlib for the datasheet's plots), and `signoff`, the project's sign-off command (`signoff help`). Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item
 is listed in `signoff/pending`.
 
@@ -199,16 +265,20 @@ make         # netlists from the schematics and the layout into build/
 make demo    # the modulator at the typical corner at +-half scale; prints each bitstream mean
 make test    # everything above, unit tests, and signoff run on every configuration in signoff/
 make sweeps  # the recorded sweeps below CI: modulator-sweep, settle-sweep, mean-mismatch,
-             # startup-checks; make crossings runs the corner crossings
+             # startup-checks, ratio-samples; make crossings runs the corner crossings
+make decimator decimator-flow   # the decimator's bench and reset test, and its flow
+make datasheet-plots            # doc/*.png from the last sign-off run in build/signoff/ibads
 ```
 
 `.ci/run` installs the packages it uses, runs `make test` with an empty home folder, prints
 `signoff/pending`, and then prints its wall time and the processor time of every tool it ran.
 CI carries the six modulator runs of the locked rows; each takes 18 to 21 minutes of one core
-with the joined extraction and KLU. The last clean-clone run of `.ci/run` ended in SIGNOFF OPEN
-for `ibads.toml` (only rows listed in `signoff/pending` fail) and SIGNOFF PASS for
-`int1.toml`, and took 19.3 minutes and 131.7 core-minutes, within the 30 minutes and
-200 core-minutes that CI is allowed.
+with the joined extraction and KLU. The `model` bench adds about 40 s a corner, the `ratio`
+bench about 1 s a sample and the decimator's flow 3.4 core-minutes. The last clean-clone run of
+`.ci/run` ended in SIGNOFF OPEN for `ibads.toml` (only rows listed in `signoff/pending` fail,
+and the three planted faults are caught) and SIGNOFF PASS for `int1.toml`, and took
+18.2 minutes and 126.1 core-minutes, within the 30 minutes and 200 core-minutes that CI is
+allowed.
 
 ## Files
 
@@ -216,9 +286,11 @@ for `ibads.toml` (only rows listed in `signoff/pending` fail) and SIGNOFF PASS f
 |---|---|
 | `xschem/` | leaf cells: amp1, amp2, vcmgen, por, tg, tgd, capbank1, trimdec, comparator, srlatch, clockgen, refsel |
 | `spice/` | levels above: int1, int2, ibads |
-| `benches/` | ngspice decks, and the figure script of the modulator bench |
+| `benches/` | ngspice decks, the modulator, model and ratio command benches, the decimator's bench and reset test |
+| `model/` | the loop model, its block simulations and fits, the trim procedure |
+| `rtl/`, `flow/` | the decimator, and its OpenROAD flow script and constraints |
 | `layout/` | Magic scripts of the drawn cells, and the script of the layout picture |
 | `signoff/` | the sign-off configurations (`ibads.toml` of kind models, `int1.toml` of kind analog for the drawn core), the locked limits and the pending list |
 | `sweeps/` | configurations of the recorded sweeps that CI does not run |
-| `tests/` | unit tests of the figure script, their test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, layout picture |
+| `tests/` | unit tests of the measurements, the model, the trim procedure and the decimator's reference, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet and its plots (`doc/plots.py`), design review table, design failures, layout pictures |

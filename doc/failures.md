@@ -233,3 +233,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **ORFS leaves `drt_antennas.log` empty after a clean route**, so that file gives no count.
   Fix: the antenna count is the last `ANT-0002` line of the route log, and a log without one
   fails.
+- **The model's amplifier decks took 62 s a corner.** The open-loop DC sweep shared its deck
+  with the floating transfer-phase networks, so every sweep point solved them too, each with gmin
+  stepping. Fix: the sweep in its own deck, 8 s.
+- **The model under-predicted the ss_cold large-step error, 0.8 % against 15.9 %, with the
+  steepest slope as slew rate.** The summing node's jump first throws the output about 1.1 times
+  the step the wrong way. Fix: a feedthrough factor from the small step, and the slew rate solved
+  from the large step's error at 175 ns (an equivalent, not a measured slope).
+- **The model first counted the extracted wiring beside each capacitor as summing-node load**
+  (0.22 pF beside Cf1, 26 fF beside Cs_A and Cr1). Fix: it is added to its capacitor, so b1 and
+  a1 read 0.1246.

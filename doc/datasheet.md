@@ -1,0 +1,122 @@
+# IBADS datasheet
+
+IBADS is a second-order switched-capacitor delta-sigma modulator for the bridge and thermocouple
+channel of an automotive sensor interface on SKY130. It converts a differential input over a
+10 kHz band at a 2.56 MHz clock (OSR 128) into a one-bit bitstream, and a sinc-cubed decimator
+turns that bitstream into 16-bit words at 80 kS/s. Both integrators use self-biased, fully
+differential inverter amplifiers with lvt devices; floating sampling lets the input common mode
+sit anywhere from 0.6 to 1.2 V. A pin selects range A (+-0.8 V) or range B (+-0.4 V), and a
+5-bit trim sets the ratio between the two ranges to 2.
+
+## Pins
+
+### Modulator (`ibads`)
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | analog input | differential input, common mode 0.6 to 1.2 V |
+| REFP, REFN | analog input | references, 1.3 V and 0.5 V (0.8 V differential) |
+| CLK | digital input | 2.56 MHz, high for the sampling phase |
+| RANGE | digital input | 0 selects range A (+-0.8 V), 1 range B (+-0.4 V) |
+| TRIM4 ... TRIM0 | digital input | range B trim code, 16 nominal |
+| BS | digital output | bitstream, 1 for a positive decision |
+
+### Decimator (`decimator`)
+
+| pin | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | 2.56 MHz clock; BS is sampled on its rising edge |
+| rst | input | 1 | asynchronous reset, active high; release in step with clk |
+| bs | input | 1 | modulator bitstream, 1 = +1, 0 = -1 |
+| dout | output | 16 | two's complement word, 80 kS/s, -32768 to 32767 (+32768 clamps to 32767) |
+| valid | output | 1 | high for the one clock in 32 that follows each new dout |
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 125 | C |
+| input common mode | 0.6 | 0.9 | 1.2 | V |
+| clock frequency | | 2.56 | | MHz |
+| reference REFP - REFN | | 0.8 | | V |
+| source impedance, each input | | 1 | | kohm |
+
+Sign-off corners: tt (1.8 V, 27 C, 0.9 V common mode), ss_cold (ss devices, high resistance and
+capacitance, 1.62 V, -40 C, 1.2 V) and ff_hot (ff devices, low resistance and capacitance,
+1.98 V, 125 C, 0.6 V).
+
+## Characteristics
+
+Every figure below comes from one clean-clone run of `.ci/run` (sign-off of `signoff/ibads.toml`
+and `signoff/int1.toml`). "Extracted" means the first integrator and amp1 are simulated from
+the capacitance-only extraction of their layout, the rest of the circuit from its schematics;
+"model" means the Python model with block parameters simulated at the same corner; noise in the
+model is an estimate from `.noise` and sampled kT/C, not a transient noise simulation. Worst is
+the worst value over the corners and inputs that the row covers.
+
+| figure | limit | worst | where | source, bench |
+|---|---|---|---|---|
+| bitstream mean at +-half scale, range A, 256 clocks | within +-2 % FS | -0.78 % FS (-0.78 to 0.78 over six runs) | tt, +0.4 V | extracted, modulator |
+| model mean minus transistor mean, same 256 clocks | within +-2 % FS | 1.56 % FS | tt, +0.4 V | model and extracted, modulator |
+| SNDR, -6 dBFS, 10 kHz band, range A | >= 70 dB | 74.8 dB (77.0 tt, 78.6 ss_cold) | ff_hot | model, model |
+| SNDR, stretch | >= 76 dB | 74.8 dB: missed | ff_hot | model, model |
+| power at 1.8 V, 27 C | <= 80 uW | 68.3 uW | tt, -0.4 V | extracted, modulator |
+| power, stretch | <= 40 uW | 68.3 uW: missed | tt | extracted, modulator |
+| start-up: integrator output common modes 20 us after a 10 us ramp | within 100 mV of final | 14.8 mV | ff_hot, +0.4 V | extracted, modulator |
+| start-up: bitstream toggles (no run over 16 clocks) after the ramp | <= 20 us | 5.8 us | ss_cold | extracted, modulator |
+| amp1 differential DC gain | >= 40 dB | 48.7 dB | ff_hot | extracted, amp1 |
+| amp1 common-mode DC gain | <= 0 dB | -12.7 dB | ff_hot | extracted, amp1 |
+| int1 common-mode / differential phase margin | >= 45 deg | 89.7 / 85.4 deg | ss_cold / ff_hot | extracted amp1, loop1 |
+| int2 common-mode / differential phase margin | >= 45 deg | 83.1 / 88.7 deg | ff_hot / ss_cold | schematic, loop2 |
+| range ratio B / A against 2 after trim, 8 mismatch samples | within +-0.2 % | -0.152 % | ss_cold, sample 3 | extracted capacitors and loop, ratio |
+| range ratio against 2 before trim (code 16), reported | | -0.42 to +0.77 % | all corners | extracted capacitors and loop, ratio |
+| trim step, largest between adjacent codes, 8 samples | <= 0.3 % | 0.286 % | tt | extracted capacitors, ratio |
+| trim reach, smaller of above and below code 16, 8 samples | >= 3.5 % | 4.03 % | tt | extracted capacitors, ratio |
+| decimator: wrong or missing words against its reference | 0 | 0 | | RTL in Icarus, decimator |
+| decimator: unknown outputs after reset | 0 | 0 | | RTL in Icarus, decimator |
+| decimator: violations after detailed route | 0 | 0 | | OpenROAD flow, sky130hd, flow |
+| decimator: setup / hold slack, slow and fast corners, 5 % derate | >= 0 ns | 306.3 / 0.224 ns | | OpenROAD flow, flow |
+
+Figures of the project's own design review, from the same run:
+
+| figure | limit | worst | where | source, bench |
+|---|---|---|---|---|
+| 256-clock mean corrected by int1's change over the window | within +-1 % FS | -0.29 % FS | ff_hot, +0.4 V | extracted, modulator |
+| VCM shift between input common modes of 0.6 and 1.2 V, range B | within +-10 mV | 0.11 mV | ss_cold | extracted, vcmshift |
+| int1 offset per clock, referred to the input | within +-0.3 % FS | 0.99 % FS: missed | ss_cold | extracted, int1_ratio |
+| Cs_A / Cr1 against 1, 3 sigma of 8 samples | within +-0.2 % | -0.129 % | tt | extracted, int1_ratio |
+| amp1 systematic offset, mean of 200 samples | within +-0.8 mV | -0.12 mV | tt | extracted, amp1_vos |
+| amp1 random offset, sigma of 200 samples, reported | | 2.0 mV | tt | extracted, amp1_vos |
+| amp1 supply current | <= 25 uA | 16.8 uA | tt | extracted, amp1 |
+| amp1 settling in the 175 ns transfer phase | >= 5 tau | 7.3 tau | ss_cold | extracted, amp1 |
+| amp2 gain, common-mode gain, current, settling | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | schematic, amp2 |
+| comparator offset, sigma of 8 samples | <= 10 mV | 5.1 mV | tt | schematic, comparator_offset |
+| comparator hysteresis, every sample | within +-10 mV | 4.1 mV | tt | schematic, comparator_offset |
+| range B left-plate settling, 0.8 V common mode | >= 10 tau | 39.0 tau | ss_cold | schematic, settle |
+| clock non-overlap gaps | >= 1 ns | 1.09 ns | ff_hot | schematic, clockgen |
+| VCM 20 us after a 10 us ramp, vcmgen alone | >= 0.6 V | 0.763 V | ss_cold | schematic, vcmgen_start |
+| reset held after the end of the supply ramp | 2 to 5 us | 5.44 us: missed | ss_cold | schematic, por |
+
+Not met and listed in `signoff/pending`: the first integrator's own offset at ss_cold on the
+extracted layout (0.99 % FS against 0.3 %; the locked mean rows still hold) and the reset's
+release at ss_cold (5.44 us against 5 us; the locked start-up rows still hold). Both stretch
+rows are missed. A start-up with every summing node held at VDD through the supply ramp
+recovers too late for the 256-clock window at ss_cold (`make startup-checks`, recorded in the
+README). The ratio bench reads capacitances and does not see the input common mode or
+incomplete settling.
+
+## Plots
+
+All from the same sign-off run, drawn by `doc/plots.py` (`make datasheet-plots`).
+
+![output spectrum](spectrum.png)
+
+![SNDR against input level](sndr_level.png)
+
+![ratio against trim code](trim_ratio.png)
+
+![start-up](startup.png)
+
+![first integrator layout](int1_layout.png)
