@@ -84,9 +84,9 @@ decimator-flow:
 
 # RECORDED SWEEPS
 # Longer than CI allows; their results are recorded in the README, misses too.
-.PHONY: sweeps modulator-sweep settle-sweep mean-mismatch startup-checks ratio-samples
+.PHONY: sweeps modulator-sweep settle-sweep mean-mismatch startup-checks ratio-samples ratio-cm-sweep
 
-sweeps: modulator-sweep settle-sweep mean-mismatch startup-checks ratio-samples
+sweeps: modulator-sweep settle-sweep mean-mismatch startup-checks ratio-samples ratio-cm-sweep
 
 # Own modulator rows at the points CI leaves out: 0.9 of full scale at every corner, range B at
 # both ends of the input common-mode range at both extreme corners.
@@ -105,6 +105,12 @@ mean-mismatch: netlists layout
 # Trim step, reach and trimmed ratio over 30 mismatch samples at tt, extracted first integrator.
 ratio-samples: netlists layout
 	signoff sim sweeps/ratio_samples.toml ratio --out build/signoff/sweep-ratio-samples -j 2
+
+# Both ranges by charge transfer at code 16, input common modes 0.6, 0.8 and 1.2 V, every
+# corner: what the capacitance-only ratio bench cannot see.
+ratio-cm-sweep: netlists layout
+	signoff sim sweeps/ratio_cm.toml ratio_transfer --corner tt,ss_cold,ff_hot --at vcm=0.6,0.8,1.2 \
+	  --out build/signoff/sweep-ratio-cm -j 3
 
 # Start-up with every summing node pulled to 0 V or to VDD through the ramp (ss_cold), and a hold
 # with 1 nA drawn from every summing node, a hundred times the junction leakage estimate (ff_hot).

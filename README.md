@@ -204,7 +204,9 @@ extracted in the start-up checks, schematic in the crossings).
   corrected mean -0.28 % FS.
 - `make ratio-samples` (30 mismatch samples at tt, ratio bench): trim step 0.2825 to 0.2864 %,
   reach 4.021 to 4.043 %, trimmed error -0.099 to +0.130 %, codes 15 and 16.
-- `make modulator-sweep` and `make mean-mismatch` are written and not run on this revision.
+- `make ratio-cm-sweep` (both ranges by charge transfer at code 16, input common modes 0.6, 0.8
+  and 1.2 V, every corner), `make modulator-sweep` and `make mean-mismatch` are written and not
+  run on this revision.
 
 ### Planted faults
 
@@ -277,7 +279,7 @@ with the joined extraction and KLU. The `model` bench adds about 40 s a corner, 
 bench about 1 s a sample and the decimator's flow 3.4 core-minutes. The last clean-clone run of
 `.ci/run` ended in SIGNOFF OPEN for `ibads.toml` (only rows listed in `signoff/pending` fail,
 and the three planted faults are caught) and SIGNOFF PASS for `int1.toml`, and took
-18.2 minutes and 126.1 core-minutes, within the 30 minutes and 200 core-minutes that CI is
+17.0 minutes and 119.7 core-minutes, within the 30 minutes and 200 core-minutes that CI is
 allowed.
 
 ## Files
