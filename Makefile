@@ -123,5 +123,5 @@ startup-checks: netlists layout
 # Each block's shortest bench at the corner crossings (slow and cold at 1.98 V, fast and hot at
 # 1.62 V, passives against transistors), held to the project's rows on those benches.
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	signoff run sweeps/crossings.toml --out build/signoff/crossings -j 2

@@ -125,6 +125,8 @@ def trim_figures(caps, means=loop_means):
         "trim_step_pct": 100 * max(steps),
         "trim_range_pct": 100 * min(ratios[max(CODES)] / mid - 1, 1 - ratios[min(CODES)] / mid),
         "ratio_trimmed": ratios[code],
+        "csb_csa_error_pct": 100 * (capacitance_b(caps, MID_CODE) / caps["cs_a"]
+                                    / TARGET_RATIO - 1),
     }, ratios
 
 
@@ -149,7 +151,7 @@ def main():
         print(f"ratio {TARGET_RATIO} lies outside the trim's reach; nearest code "
               f"{figures['trim_code']}")
     for name in ("trim_code", "trim_in_reach", "trimmed_error_pct", "untrimmed_error_pct",
-                 "trim_step_pct", "trim_range_pct", "ratio_trimmed"):
+                 "trim_step_pct", "trim_range_pct", "ratio_trimmed", "csb_csa_error_pct"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"cs_a_ff = {caps['cs_a'] * 1e15:.6g}")
     print(f"cs_x_ff = {caps['cs_x'] * 1e15:.6g}")

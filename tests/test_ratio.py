@@ -84,6 +84,14 @@ def test_ideal_bank_trims_at_the_mid_code():
     assert ratios[31] == pytest.approx(1 + (500 - 40 + 77.5) / 500)
 
 
+def test_capacitance_ratio_at_the_mid_code():
+    # Cs_B = 496 + 464 + 16 x 2.5 = 1000 fF against Cs_A = 496 fF: +0.806 %; then -0.794 %
+    figures, _ = ratio.trim_figures(caps_of(cs_a=496 * FF, cs_x=464 * FF))
+    assert figures["csb_csa_error_pct"] == pytest.approx(0.80645, abs=1e-4)
+    figures, _ = ratio.trim_figures(caps_of(cs_a=504 * FF, cs_x=456 * FF))
+    assert figures["csb_csa_error_pct"] == pytest.approx(-0.79365, abs=1e-4)
+
+
 def test_larger_cs_x_moves_the_code_down():
     # Cs_X 4 fF over: code 16 reads +0.4 %, 15 +0.15 %, 14 -0.1 %
     figures, _ = ratio.trim_figures(caps_of(cs_x=464 * FF))
