@@ -27,6 +27,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   -10 dB. Fix: tau from the step response, (t95 - t50) / ln 10.
 - **A 601-point DC sweep took 45 s under the sign-off command.** With `ngbehavior=hsa` every sweep
   point starts with gmin stepping. Fix: 61 points.
+- **amp1's gain over its swing is 45.0 dB at ff, 1.62 V, 125 C (`make crossings`).** Both
+  cascodes leave saturation at the ends of the +-0.2 V swing per side: the degeneration takes
+  0.33 V (P) and 0.41 V (N) of the 1.62 V supply and the input devices 0.16 V, so each cascode
+  keeps 0.08 V against a Vdsat of 0.09-0.13 V, and its gds rises from 2 uS to 41-59 uS. Three
+  changes were run on the schematic amp1 bench at tt, ss_cold, ff_hot and both crossings: the
+  cascode bias diodes twice as wide (45.1 dB), the cascodes 1.5 times as wide (45.6 dB), and the
+  cascodes 1.5 times with the degeneration 1.47 times as wide (47.2 dB). The last meets the
+  46 dB margin but costs 7 uA at tt (23.9 uA against the 25 uA row, about 13 uW of the 80 uW
+  power row) and brings the common-mode gain to -10.0 dB at slow, cold and 1.98 V. Not taken;
+  the case stays in `signoff/pending`. The locked 40 dB row holds, and the small-signal gain
+  there is 52.7 dB.
 
 ## Switches, capacitor bank and trim decoder
 
