@@ -10,8 +10,11 @@ LAYERS = [
     ((68, 20), 0x2060e0, 5, "met1"),
     ((69, 20), 0xc080e0, 5, "met2"),
     ((70, 20), 0xe0a020, 5, "met3"),
+    ((89, 44), 0xa0a0a0, 5, "capm"),
+    ((71, 20), 0x30b0b0, 5, "met4"),
     ((68, 5), 0x000000, 1, "met1 label"),
     ((70, 5), 0x000000, 1, "met3 label"),
+    ((71, 5), 0x000000, 1, "met4 label"),
 ]
 
 # gds and png come from klayout's -rd options

@@ -61,38 +61,44 @@ proc short {x y s} {
 
 # ---- ARRAY ------------------------------------------------------------------
 
-# Sites: columns -1..16 at pitch px (axis of symmetry between 7 and 8), rows -1..14 at py;
-# column -1, 16 and rows -1, 14 are the dummy ring. Even columns hold side P, odd columns
-# side N as the mirror image of column 15 - c. Capm keeps 1.34 um from unrelated metal3.
+# Sites: columns 0..23 at pitch px, rows 0..12 at py; column 0, 23 and rows 0, 12 are the
+# dummy ring. Columns 1..8 hold side P's Cf1 block, 15..22 side N's; between them the core,
+# side P in columns 9..11 and side N in 12..14. Capm keeps 1.34 um from unrelated metal3.
 load int1_array -silent
 set unit 4.86
 set px 7.4
 set py 7.0
-proc colx {c} { global px; return [expr {($c - 7.5) * $px}] }
+proc colx {c} { global px; return [expr {($c - 11.5) * $px}] }
 proc rowy {r} { global py; return [expr {$r * $py}] }
 
-# Centre of side P: 4 columns (P columns 4..10) by 8 rows (3..10), point-symmetric.
-# A = Cs_A, R = Cr1, X = Cs_X, D = dummy; bottom row first. Cf1 (F) fills the rest.
-set centre {
-    {D A R X}
-    {A X R A}
-    {X R A R}
-    {D R X A}
-    {A X R X}
-    {R A R X}
-    {A R X A}
-    {X R A D}
+# One side of the core, 3 columns by 11 rows, point-symmetric about its centre, so that
+# Cs_A (A), Cr1 (R) and Cs_X (X) share one centroid; D = dummy. Bottom row first. Side N's
+# half is its image through the core's centre, which for this pattern is a plain shift.
+set core {
+    {D A R}
+    {R X A}
+    {A R X}
+    {X A R}
+    {R D A}
+    {X X X}
+    {A D R}
+    {R A X}
+    {X R A}
+    {A X R}
+    {R A D}
 }
 
+# F = Cf1, M = Ccm (row 11 at the outer ends of each Cf1 block), D = dummy
 proc kind {c r} {
-    global centre
-    if {$c < 0 || $c > 15 || $r < 0 || $r > 13} { return D }
-    set p [expr {$c % 2 ? 15 - $c : $c}]
-    set i [expr {$p / 2 - 2}]
-    set j [expr {$r - 3}]
-    if {$i >= 0 && $i < 4 && $j >= 0 && $j < 8} { return [lindex $centre $j $i] }
-    return F
+    global core
+    if {$c <= 0 || $c >= 23 || $r <= 0 || $r >= 12} { return D }
+    if {$c <= 8 || $c >= 15} {
+        if {$r <= 10} { return F }
+        return [expr {($c <= 2 || $c >= 21) ? "M" : "D"}]
+    }
+    return [lindex $core [expr {$r - 1}] [expr {($c - 9) % 3}]]
 }
+proc sideof {c} { return [expr {$c <= 11 ? "P" : "N"}] }
 
 # Array unit: plate 0.17 um beyond the capm and a tab below it, where via2 drops to the
 # metal2 track of its net under the column
@@ -103,26 +109,26 @@ proc unitcell {x y s} {
     rect mimcapcontact [expr {$x - $h + 0.2}] [expr {$y - $h + 0.2}] [expr {$x + $h - 0.2}] [expr {$y + $h - 0.2}]
 }
 
-# Bottom plates: metal2 tracks run down each column, 1.2 um apart, to metal3 buses under the
-# ring; side N's column is the mirror image of side P's
-set trackOff [dict create X1 -2.4 VSS -1.2 CRL 0.0 X 1.2 LP 2.4]
-set buses {VSS X1P X1N CRLP CRLN XP XN LPP LPN}
-proc busy {net} { global buses; return [expr {-11.5 - [lsearch $buses $net]}] }
+# Core bottom plates: metal2 tracks under each column, 1.2 um apart, down to metal3 buses
+# under the ring; side N's offsets are side P's mirrored, so both sides' Cs_A tracks face
+# the VSS shield on the core's axis.
+set trackOff [dict create VSS -1.2 CRL 0.0 X 1.2 LP 2.4]
+set buses {VSS CRL X LP}
+proc busy {net} { global buses; return [expr {-4.5 - [lsearch $buses $net]}] }
+set bottoms [dict create A LP R CRL X X D VSS]
 
-set bottoms [dict create A LP R CRL X X F X1 D VSS]
-set topsOf [dict create A RP R RP X RP F SUM]
-set used {}
 set reach {}
-for {set c -1} {$c <= 16} {incr c} {
-    set side [expr {($c < 0 || $c > 15) ? ($c < 0 ? "P" : "N") : ($c % 2 ? "N" : "P")}]
+set used {}
+for {set c 0} {$c <= 23} {incr c} {
+    set side [sideof $c]
     set mirror [expr {$side eq "P" ? 1 : -1}]
-    for {set r -1} {$r <= 14} {incr r} {
+    for {set r 0} {$r <= 12} {incr r} {
         set x [colx $c]
         set y [rowy $r]
         set k [kind $c $r]
         unitcell $x $y $unit
         if {$k eq "D"} { short $x $y $unit }
-        if {$c < 0 || $c > 15 || $r < 0 || $r > 13} { continue }
+        if {$c < 9 || $c > 14 || $r < 1 || $r > 11} { continue }
         set bottom [dict get $bottoms $k]
         set net [expr {$bottom eq "VSS" ? "VSS" : "$bottom$side"}]
         set tx [expr {$x + $mirror * [dict get $trackOff $bottom]}]
@@ -130,49 +136,78 @@ for {set c -1} {$c <= 16} {incr c} {
         if {![dict exists $reach $net $tx] || [dict get $reach $net $tx] < $y} { dict set reach $net $tx $y }
         if {$k eq "D"} { continue }
 
-        # top plate to the channel: side P takes RP on its left and SUM on its right
-        set top [dict get $topsOf $k]
-        set dir [expr {($top eq "RP") == ($side eq "P") ? -1 : 1}]
+        # top plate to the channel: side P's on the unit's left, side N's on its right
+        set dir [expr {-$mirror}]
         set tx [expr {$x + $dir * ($px / 2.0 - 0.8)}]
         rect metal4 [expr {$x + $dir * 2.0}] [expr {$y - 0.5}] $tx [expr {$y + 0.5}]
-        dict set used $top$side $tx 1
+        dict set used RP$side $tx 1
     }
 }
 
-# the ring: its plates joined along the tabs of rows -1 and 14 and up columns -1 and 16
-foreach r {-1 14} {
-    hwire metal3 [expr {[rowy $r] - 2.9}] [colx -1] [colx 16] 0.6
+# the ring: its plates joined along the tabs of rows 0 and 12 and down columns 0 and 23;
+# row 11's dummies and Ccm units over each Cf1 block on a line of their own
+foreach r {0 12} {
+    hwire metal3 [expr {[rowy $r] - 2.9}] [colx 0] [colx 23] 0.6
 }
-foreach c {-1 16} {
-    vwire metal3 [colx $c] [expr {[busy VSS] - 0.2}] [rowy 14] 1.2
+foreach c0 {0 15} c1 {8 23} {
+    hwire metal3 [expr {[rowy 11] - 2.9}] [colx $c0] [colx $c1] 0.6
+}
+foreach c {0 23} {
+    vwire metal3 [colx $c] [expr {[busy VSS] - 0.2}] [rowy 12] 1.2
 }
 
-# bottom-plate tracks and their buses, side P's out to the left, side N's to the right
+# core bottom-plate tracks and their buses
 dict for {net xs} $reach {
-    set yb [busy $net]
+    set yb [busy [expr {$net eq "VSS" ? "VSS" : [string range $net 0 end-1]}]]
     dict for {tx ytop} $xs {
         vwire metal2 $tx [expr {$yb - 0.2}] [expr {$ytop - 2.9}] 0.3
         via2 $tx $yb
     }
-    set left [expr {[string index $net end] eq "P" || $net eq "VSS"}]
-    set right [expr {[string index $net end] eq "N" || $net eq "VSS"}]
-    set xl [expr {$left ? -76.0 : [tcl::mathfunc::min {*}[dict keys $xs]] - 0.3}]
-    set xr [expr {$right ? 76.0 : [tcl::mathfunc::max {*}[dict keys $xs]] + 0.3}]
-    hwire metal3 $yb $xl $xr 0.4
+    if {$net eq "VSS"} { continue }
+    hwire metal3 $yb [expr {[tcl::mathfunc::min {*}[dict keys $xs]] - 0.3}] [expr {[tcl::mathfunc::max {*}[dict keys $xs]] + 0.3}] 0.4
+}
+hwire metal3 [busy VSS] [colx 0] [colx 23] 0.4
+
+# VSS shield on the core's axis, between the two sides' tracks
+vwire metal2 0 [expr {[busy VSS] - 0.2}] [expr {[rowy 11] + 2.0}] 0.3
+via2 0 [busy VSS]
+
+# Cf1 blocks: one bottom plate under each side's 80 units, and top-plate straps over that
+# plate, so the straps' coupling lies in parallel with Cf1; the spine leaves in the channel
+# nearest amp1, over the output's metal2 riser
+foreach c0 {1 15} c1 {8 22} {
+    rect metal3 [expr {[colx $c0] - 2.6}] [expr {[rowy 1] - 3.2}] [expr {[colx $c1] + 2.6}] [expr {[rowy 10] + 2.6}]
+    for {set r 1} {$r <= 10} {incr r} {
+        hwire metal4 [rowy $r] [expr {[colx $c0] - 2.0}] [expr {[colx $c1] + 2.0}] 1.0
+    }
+}
+set ySpine [expr {[rowy 12] + 3.0}]
+foreach x [list [expr {[colx 8] - $px / 2.0}] [expr {[colx 15] + $px / 2.0}]] {
+    vwire metal4 $x [expr {[rowy 1] - 0.5}] $ySpine 1.0
+    via2 $x [rowy 10]
+    vwire metal2 $x [rowy 10] $ySpine 0.4
 }
 
-# Top-plate tracks on metal4 in the channels, joined on metal3 above the ring
-set topBus [dict create RPP 4.5 RPN 6.0 SUMP 7.5 SUMN 9.0]
-set ytop [rowy 14]
+# Ccm: top plates to the channel between the two units, then up
+foreach c0 {1 21} {
+    set tx [expr {[colx $c0] + $px / 2.0}]
+    foreach c [list $c0 [expr {$c0 + 1}]] {
+        set dir [expr {$c == $c0 ? 1 : -1}]
+        rect metal4 [expr {[colx $c] + $dir * 2.0}] [expr {[rowy 11] - 0.5}] $tx [expr {[rowy 11] + 0.5}]
+    }
+    vwire metal4 $tx [expr {[rowy 11] - 0.5}] $ySpine 0.6
+}
+
+# core top plates: channel tracks up to a metal3 bus above the ring
+set yRP [expr {[rowy 12] + 4.5}]
 dict for {net xs} $used {
-    set yb [expr {$ytop + [dict get $topBus $net]}]
     foreach tx [dict keys $xs] {
-        vwire metal4 $tx [expr {[rowy -1] - 3.2}] [expr {$yb + 0.5}] 0.5
-        via3 $tx $yb
+        vwire metal4 $tx [expr {[rowy 1] - 0.5}] [expr {$yRP + 0.5}] 0.5
+        via3 $tx $yRP
     }
     set xl [tcl::mathfunc::min {*}[dict keys $xs]]
     set xr [tcl::mathfunc::max {*}[dict keys $xs]]
-    hwire metal3 $yb [expr {$xl - 0.5}] [expr {$xr + 0.5}] 1.0
+    hwire metal3 $yRP [expr {$xl - 0.5}] [expr {$xr + 0.5}] 1.0
 }
 
 # ---- TRIM ROW ---------------------------------------------------------------
@@ -304,8 +339,15 @@ tap p [expr {$xl + 0.4}] [expr {$yn - 1.285}] [expr {$xr - 0.4}] [expr {$yn - 1.
 
 # ---- TOP CELL ---------------------------------------------------------------
 
+# From the top: amp1 between two blocks of transfer, short, refresh and reset gates, a band of
+# metal2 lines under them; the array; a band of lines and the blocks of input, range and DAC
+# gates; the trim row. Each block is a short column of gates with the metal3 tracks of its
+# nets beside it; a band line joins a net's tracks and sources on its side, or on both.
 load int1 -silent
-set yTrim -25.5
+set yTrim -70.0
+set yTop 90.5       ;# lowest line of the upper band, 1 um pitch upwards
+set yBot -9.5       ;# highest line of the lower band, 1 um pitch downwards
+set yAmp 108.5
 place int1_array 0 0
 place int1_trim 0 $yTrim
 
@@ -316,19 +358,20 @@ proc stack23 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-# metal4 jumper at y from a stack at x1 to the metal3 track of net
-proc touch {side net y} {
+# extent of each block track, grown by every connection
+proc touch {key net y} {
     global spans
-    set key "$side $net"
-    if {![dict exists $spans $key]} { dict set spans $key [list $y $y]; return }
-    lassign [dict get $spans $key] lo hi
-    dict set spans $key [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
+    set k "$key $net"
+    if {![dict exists $spans $k]} { dict set spans $k [list $y $y]; return }
+    lassign [dict get $spans $k] lo hi
+    dict set spans $k [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
 }
 
+# metal4 jumper at y from a stack at x1 to the track of net in the current block
 proc jump {net y x1} {
-    global trackX side
-    touch $side $net $y
-    set x2 [dict get $trackX $net]
+    global trackXs blk
+    touch $blk $net $y
+    set x2 [dict get $trackXs $blk $net]
     hwire metal4 $y $x1 $x2 0.3
     via3 $x2 $y
 }
@@ -409,22 +452,6 @@ proc fet {model w l nf x0 y dir a b g} {
     return [expr {$w + 2.6}]
 }
 
-# ---- SWITCH COLUMNS ---------------------------------------------------------
-
-# Side P at the left, side N at the right: every switch in one column per side, its pins on
-# metal4 jumpers to metal3 tracks between the column and the array. Connections that come
-# from the array, the trim row, amp1 and Ccm reach the tracks on metal2. Nets that both sides
-# use also run under the trim row on metal4 buses.
-set yBus [expr {$yTrim + $yBottom - 1.5}]
-set shared {REFP REFN P1 P1B SX SXB DP DPB DN DNB P2 P2B RST RSTB P1E P1EB VDD VSS CRLN}
-set spans {}
-set columns {
-    P {CMP INP LPP XP CRLP LPN CRLN VCM REFP REFN P1 P1B P2A P2AB SX SXB DP DPB DN DNB VDD VSS
-       RPP RPN SUMP X1P P2 P2B P1E P1EB RST RSTB}
-    N {CMN INN LPN XN CRLN VCM REFP REFN P1 P1B SX SXB DP DPB DN DNB VDD VSS
-       RPN RPP SUMN X1N P2 P2B P1E P1EB RST RSTB}
-}
-
 # transmission gates: tg is a pair, tgd adds half-size dummies on its B side
 proc tg {a b en enb} {
     return [list [list nfet_01v8_lvt 1 0.15 1 $a $b $en] [list pfet_01v8_lvt 2 0.35 1 $a $b $enb]]
@@ -434,157 +461,260 @@ proc tgd {a b en enb} {
         [list nfet_01v8_lvt 1 0.15 1 $b $b $enb] [list pfet_01v8_lvt 2 0.35 1 $b $b $en]]
 }
 
-# input, range and P2A switches of capbank1 (8 um and 73 um, the latter as 16 fingers of 4.56)
-set devicesOf [dict create P [list \
-    {nfet_01v8_lvt 4 0.15 2 LPP INP P1} {pfet_01v8_lvt 4 0.35 2 LPP INP P1B} \
-    {nfet_01v8_lvt 4 0.15 2 LPP LPN P2A} {pfet_01v8_lvt 4 0.35 2 LPP LPN P2AB} \
-    {nfet_01v8_lvt 4.56 0.15 16 LPP XP SX} {pfet_01v8_lvt 4.56 0.35 16 LPP XP SXB} \
-    {nfet_01v8_lvt 4.56 0.15 16 XP VCM SXB} {pfet_01v8_lvt 4.56 0.35 16 XP VCM SX}] N [list \
-    {nfet_01v8_lvt 4 0.15 2 LPN INN P1} {pfet_01v8_lvt 4 0.35 2 LPN INN P1B} \
-    {nfet_01v8_lvt 4.56 0.15 16 LPN XN SX} {pfet_01v8_lvt 4.56 0.35 16 LPN XN SXB} \
-    {nfet_01v8_lvt 4.56 0.15 16 XN VCM SXB} {pfet_01v8_lvt 4.56 0.35 16 XN VCM SX}]]
+# ---- SWITCH BLOCKS ----------------------------------------------------------
 
-# DAC, P2A short of the DAC plates, floating short, transfer, Ccm and reset gates
-foreach {side gates} [list P [list \
-        [tg CRLP REFN DP DPB] [tg CRLP REFN DP DPB] [tg CRLP REFP DN DNB] [tg CRLP REFP DN DNB] \
-        [tg CRLP CRLN P2A P2AB] [tg CRLP CRLN P2A P2AB] [tgd RPP RPN P1E P1EB] \
-        [tgd RPP SUMP P2 P2B] [tgd RPP SUMP P2 P2B] [tgd CMP VCM P2 P2B] [tgd CMP SUMP P1 P1B] \
-        [tgd SUMP X1P RST RSTB] [tgd SUMP VCM RST RSTB] [tgd RPP VCM RST RSTB]] N [list \
-        [tg CRLN REFP DP DPB] [tg CRLN REFP DP DPB] [tg CRLN REFN DN DNB] [tg CRLN REFN DN DNB] \
-        [tgd RPN RPP P1E P1EB] [tgd RPN SUMN P2 P2B] [tgd RPN SUMN P2 P2B] [tgd CMN VCM P2 P2B] [tgd CMN SUMN P1 P1B] \
-        [tgd SUMN X1N RST RSTB] [tgd SUMN VCM RST RSTB] [tgd RPN VCM RST RSTB]]] {
-    foreach gate $gates { dict lappend devicesOf $side {*}$gate }
-}
-
-foreach {side nets} $columns sign {-1 1} {
-    set trackX {}
+# A block: its gates stacked upwards from y0, drawn from x0 towards dir, its tracks at
+# x0 + dir (t0 + i) in the order given. Tracks are ordered so that no phase track runs beside
+# a summing, right-plate or reference track, nor a P track beside an N track.
+set spans {}
+set trackXs {}
+proc block {name x0 dir y0 t0 nets gates} {
+    global trackXs blk
+    set blk $name
     set i 0
     foreach net $nets {
-        dict set trackX $net [expr {$sign * (85.0 + $i)}]
+        dict set trackXs $name $net [expr {$x0 + $dir * ($t0 + $i)}]
         incr i
     }
-    set y -31.0
+    set y $y0
     set previous 0
-    foreach spec [dict get $devicesOf $side] {
+    foreach spec $gates {
         lassign $spec model w l nf a b g
         set y [expr {$y + $previous / 2.0 + ($w + 2.6) / 2.0}]
-        set previous [fet $model $w $l $nf [expr {$sign * 140.0}] $y [expr {-$sign}] $a $b $g]
+        set previous [fet $model $w $l $nf $x0 $y $dir $a $b $g]
     }
-    dict set trackXs $side $trackX
-}
-foreach net $shared k [lsort -integer [lmap net $shared {lsearch $shared $net}]] {
-    set y [expr {$yBus - $k}]
-    set xl [dict get $trackXs P $net]
-    set xr [dict get $trackXs N $net]
-    hwire metal4 $y [expr {$xl - 0.25}] [expr {$xr + 0.25}] 0.5
-    via3 $xl $y
-    via3 $xr $y
-    touch P $net $y
-    touch N $net $y
 }
 
-# metal2 jumper from a metal3 point at x1 to the track of net on side
-proc link {side net y x1} {
+# upper blocks, side P from amp1 outwards (side N is their mirror image): reset of the
+# summing node, transfer, floating short with the right plate's reset, common-mode refresh
+set y0 108.0
+foreach side {P N} o {N P} s {-1 1} {
+    set d [expr {-$s}]
+    block T4$side [expr {$s * 32.5}] $d $y0 5.5 [list X1$side SUM$side VSS RST RSTB VDD VCM] \
+        [concat [tgd SUM$side X1$side RST RSTB] [tgd SUM$side VCM RST RSTB]]
+    block T1$side [expr {$s * 45.6}] $d $y0 5.5 [list RP$side SUM$side VSS P2 P2B VDD] \
+        [concat [tgd RP$side SUM$side P2 P2B] [tgd RP$side SUM$side P2 P2B]]
+    block T2$side [expr {$s * 61.7}] $d $y0 5.5 [list RP$side VSS RP$o VDD P1E P1EB RST RSTB VCM] \
+        [concat [tgd RP$side RP$o P1E P1EB] [tgd RP$side VCM RST RSTB]]
+    block T3$side [expr {$s * 77.8}] $d $y0 5.5 [list VCM CM$side SUM$side VSS P1 P1B P2 P2B VDD] \
+        [concat [tgd CM$side VCM P2 P2B] [tgd CM$side SUM$side P1 P1B]]
+}
+
+# lower blocks, side P from the left: range gates of Cs_X, input gates (with the DAC plates'
+# P2A short on side P, the left plates' on side N), DAC gates
+set y0 -65.5
+foreach side {P N} o {N P} s {-1 1} refa {REFN REFP} refb {REFP REFN} {
+    set d [expr {-$s}]
+    block B2$side [expr {$s * 80.1}] $d $y0 20.5 [list LP$side X$side VSS SX SXB VDD VCM] [list \
+        [list nfet_01v8_lvt 4.56 0.15 16 LP$side X$side SX] [list pfet_01v8_lvt 4.56 0.35 16 LP$side X$side SXB] \
+        [list nfet_01v8_lvt 4.56 0.15 16 X$side VCM SXB] [list pfet_01v8_lvt 4.56 0.35 16 X$side VCM SX]]
+    set inputs [list [list nfet_01v8_lvt 4 0.15 2 LP$side IN$side P1] [list pfet_01v8_lvt 4 0.35 2 LP$side IN$side P1B]]
+    if {$side eq "P"} {
+        block B1P [expr {$s * 51.05}] $d $y0 6.3 [list INP LPP CRLP VSS CRLN VDD P1 P1B P2A P2AB] \
+            [concat $inputs [tg CRLP CRLN P2A P2AB] [tg CRLP CRLN P2A P2AB]]
+    } else {
+        block B1N [expr {$s * 51.05}] $d $y0 6.3 [list INN LPN VSS LPP VDD P1 P1B P2A P2AB] \
+            [concat $inputs [list [list nfet_01v8_lvt 4 0.15 2 LPP LPN P2A] [list pfet_01v8_lvt 4 0.35 2 LPP LPN P2AB]]]
+    }
+    block B3$side [expr {$s * 33.2}] $d $y0 5.5 [list $refa CRL$side $refb VSS DP DPB DN DNB VDD] \
+        [concat [tg CRL$side $refa DP DPB] [tg CRL$side $refa DP DPB] [tg CRL$side $refb DN DNB] [tg CRL$side $refb DN DNB]]
+}
+
+# ---- BANDS ------------------------------------------------------------------
+
+# A metal2 line at y through points: a block's track of the net (Bk, Tk), a metal3 feature
+# at a given x, or (=x) a metal2 one
+proc line {y net points} {
     global trackXs
-    touch $side $net $y
-    set x2 [dict get $trackXs $side $net]
-    via2 $x1 $y
-    hwire metal2 $y $x1 $x2 0.3
-    via2 $x2 $y
+    set xs {}
+    foreach p $points {
+        if {[string index $p 0] eq "="} {
+            lappend xs [string range $p 1 end]
+            continue
+        }
+        if {[string is double -strict $p]} {
+            set x $p
+        } else {
+            set x [dict get $trackXs $p $net]
+            touch $p $net $y
+        }
+        via2 $x $y
+        lappend xs $x
+    }
+    hwire metal2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.3
+}
+proc blocksWith {net prefixes {side ""}} {
+    global trackXs
+    set found {}
+    foreach key [dict keys $trackXs] {
+        if {$side ne "" && [string index $key end] ne $side} { continue }
+        if {[lsearch $prefixes [string range $key 0 1]] >= 0 && [dict exists $trackXs $key $net]} { lappend found $key }
+    }
+    return $found
 }
 
-# ---- ARRAY AND TRIM ROW TO THE TRACKS ---------------------------------------
+# Nets of both bands join at the left edge on metal2 risers, the deepest outermost
+set xJoin [dict create VDD -87.2 P1 -87.8 P1B -88.4 VCM -89.0]
 
-# array buses at their outer ends
-foreach net $buses {
-    if {$net ne "XN" && $net ne "X1N" && $net ne "CRLN" && $net ne "LPN"} { link P $net [busy $net] -75.8 }
-    if {$net ne "XP" && $net ne "X1P" && $net ne "CRLP" && $net ne "LPP"} { link N $net [busy $net] 75.8 }
+# Upper band. X1 and SUM lowest, where the Cf1 spines land; each right-plate line between
+# VSS lines; the phase lines between VDD and VCM.
+set xSpine [expr {[colx 8] - $px / 2.0}]
+set xCcm [expr {[colx 1] + $px / 2.0}]
+set upper {X1 SUM VSS RPP VSS RPN VDD P2 P2B P1 P1B P1E P1EB RST RSTB VCM CM}
+set tops {T1 T2 T3 T4}
+set k -1
+foreach net $upper {
+    incr k
+    set y [expr {$yTop + $k}]
+    dict set upperY $net $y
+    if {$net in {X1 SUM CM}} {
+        foreach side {P N} s {-1 1} {
+            set points [blocksWith $net$side $tops $side]
+            switch $net {
+                X1  { lappend points =[expr {-$s * $xSpine}] [expr {$s * 19.5}] }
+                SUM { lappend points [expr {-$s * $xSpine}] [expr {$s * 14.6}] }
+                CM  { lappend points [expr {-$s * $xCcm}] }
+            }
+            line $y $net$side $points
+        }
+    } else {
+        set points [blocksWith $net $tops]
+        if {$net eq "RPP"} { lappend points -10.0 }
+        if {$net eq "RPN"} { lappend points 10.0 }
+        if {$net eq "VSS"} { lappend points -85.1 85.1 }
+        if {[dict exists $xJoin $net]} { lappend points =[dict get $xJoin $net] }
+        line $y $net $points
+    }
+}
+set yRP [expr {[rowy 12] + 4.5}]
+foreach s {-1 1} {
+    # Cf1 spines: output on metal2 straight onto its line, summing node on metal4
+    vwire metal2 [expr {$s * $xSpine}] [rowy 12] [dict get $upperY X1] 0.4
+    vwire metal4 [expr {$s * $xSpine}] [rowy 12] [dict get $upperY SUM] 1.0
+    via3 [expr {$s * $xSpine}] [dict get $upperY SUM]
+    rect metal3 [expr {$s * $xSpine - 0.25}] [expr {[dict get $upperY SUM] - 0.25}] [expr {$s * $xSpine + 0.25}] [expr {[dict get $upperY SUM] + 0.25}]
+    # Ccm
+    vwire metal4 [expr {$s * $xCcm}] [rowy 12] [dict get $upperY CM] 0.6
+    stack23 [expr {$s * $xCcm}] [dict get $upperY CM]
+    # core right plates
+    vwire metal3 [expr {$s * 10.0}] $yRP [expr {[dict get $upperY RP[expr {$s < 0 ? "P" : "N"}]] + 0.2}] 0.4
 }
 
-# trim row buses out past both ends
-foreach {net y} [list LPP $yLP VCM $yVCM LPN $yLN] {
-    set y [expr {$yTrim + $y}]
-    hwire metal3 $y -67.2 67.2 0.4
-    link P $net $y -67.0
-    if {$net ne "LPP"} { link N $net $y 67.0 }
-}
-link P XP [expr {$yTrim + $ySelP}] [expr {[tilex -3] - 1.0}]
-link N XN [expr {$yTrim + $ySelP}] [expr {[tilex 35] + 1.0}]
-link P VSS [expr {$yTrim + $yVssTop}] [expr {[tilex -3] - 1.0}]
-foreach side {P N} sign {-1 1} {
-    set x [dict get $trackXs $side VDD]
-    set y [expr {$yTrim + $yp + 1.2}]
-    touch $side VDD $y
-    hwire metal1 $y [expr {$sign * 64.0}] $x 0.3
-    via1 $x $y
-    via2 $x $y
-    set x [dict get $trackXs $side VSS]
-    set y [expr {$yTrim + $yn - 1.2}]
-    touch $side VSS $y
-    hwire metal1 $y [expr {$sign * 64.0}] $x 0.3
-    via1 $x $y
-    via2 $x $y
+# Lower band. Plate lines highest, next to the array's buses and the trim row's risers; the
+# crossing plate lines between VSS lines; the phase lines between VDD and VSS; references apart.
+set lower {LP X CRL IN VSS LPP VSS CRLN VDD P1 P1B P2A P2AB SX SXB DP DPB DN DNB VSS REFP REFN VCM}
+set bottoms {B1 B2 B3}
+set xTrimRiser [dict create X 83.0 LP 83.9 VCM 84.8 VDD 85.7 VSS 86.6]
+set xDrop [dict create CRL 18.55 X 17.35 LP 10.0]
+set k -1
+foreach net $lower {
+    incr k
+    set y [expr {$yBot - $k}]
+    dict set lowerY $k $y
+    if {$net in {LP X CRL IN}} {
+        foreach side {P N} s {-1 1} {
+            set points [blocksWith $net$side $bottoms $side]
+            if {[dict exists $xDrop $net]} { lappend points [expr {$s * [dict get $xDrop $net]}] }
+            if {$net in {LP X}} { lappend points [expr {$s * [dict get $xTrimRiser $net]}] }
+            line $y $net$side $points
+        }
+    } else {
+        set points [blocksWith $net $bottoms]
+        if {$net in {VSS}} { lappend points -86.6 86.6 }
+        if {$net in {VDD VCM}} { lappend points [expr {-[dict get $xTrimRiser $net]}] }
+        if {[dict exists $xJoin $net]} { lappend points =[dict get $xJoin $net] }
+        line $y $net $points
+        dict set lowerNetY $net $y
+    }
 }
 
-# top plates: the trim row's from the array's channel tracks 5|6 and 9|10, the tracks' own
-# buses above the ring out to the columns
+# drops from the array's bottom-plate buses
+foreach side {P N} s {-1 1} {
+    foreach net {CRL X LP} {
+        set k [lsearch $lower $net]
+        vwire metal3 [expr {$s * [dict get $xDrop $net]}] [expr {[dict get $lowerY $k] - 0.2}] [busy $net] 0.4
+    }
+}
+hwire metal3 [busy VSS] -86.8 86.8 0.4
+
+# the joins between the bands, and the ring's VSS up to the upper band's VSS lines
+dict for {net x} $xJoin {
+    vwire metal2 $x [dict get $lowerNetY $net] [dict get $upperY $net] 0.3
+}
+foreach s {-1 1} {
+    vwire metal3 [expr {$s * 85.1}] [rowy 12] [expr {[dict get $upperY VSS] + 0.3}] 1.2
+}
+
+# trim row: its lines out to the risers, the risers up to their band lines
+set yTrimLP [expr {$yTrim + $yLP}]
+set yTrimVCM [expr {$yTrim + $yVCM}]
+set yTrimLN [expr {$yTrim + $yLN}]
+set yTrimX [expr {$yTrim + $ySelP}]
+set yTapN [expr {$yTrim + $yp + 1.2}]
+set yTapP [expr {$yTrim + $yn - 1.2}]
+hwire metal3 $yTrimX -83.2 -81.0 0.4
+hwire metal3 $yTrimX 81.0 83.2 0.4
+hwire metal3 $yTrimLP -84.1 -64.5 0.4
+hwire metal3 $yTrimLN 64.5 84.1 0.4
+hwire metal3 $yTrimVCM -85.0 -64.5 0.4
+hwire metal1 $yTapN -85.7 -64.0 0.3
+via1 -85.7 $yTapN
+via2 -85.7 $yTapN
+foreach s {-1 1} {
+    hwire metal1 $yTapP [expr {$s * 86.6}] [expr {$s * 64.0}] 0.3
+    via1 [expr {$s * 86.6}] $yTapP
+    via2 [expr {$s * 86.6}] $yTapP
+    vwire metal3 [expr {$s * 86.6}] [expr {$yTapP - 0.2}] [expr {[busy VSS] + 0.2}] 0.4
+    vwire metal3 [expr {$s * 83.0}] [expr {$yTrimX - 0.2}] [expr {[dict get $lowerY 1] + 0.2}] 0.4
+}
+vwire metal3 -83.9 [expr {$yTrimLP - 0.2}] [expr {[dict get $lowerY 0] + 0.2}] 0.4
+vwire metal3 83.9 [expr {$yTrimLN - 0.2}] [expr {[dict get $lowerY 0] + 0.2}] 0.4
+vwire metal3 -84.8 [expr {$yTrimVCM - 0.2}] [expr {[dict get $lowerNetY VCM] + 0.2}] 0.4
+vwire metal3 -85.7 [expr {$yTapN - 0.2}] [expr {[dict get $lowerNetY VDD] + 0.2}] 0.4
+# the trim row's dummies: their VSS line to the riser
+set yTrimVss [expr {$yTrim + $yVssTop}]
+via2 -81.0 $yTrimVss
+hwire metal2 $yTrimVss -86.6 -81.0 0.3
+via2 -86.6 $yTrimVss
+
+# the trim row's top plates from the core's tracks beside the axis
 set yJog [expr {$yTrim + 4.0}]
-foreach x0 [list [expr {[colx 6] - $px / 2.0 + 0.8}] [expr {[colx 9] + $px / 2.0 - 0.8}]] x1 [list [expr {[tilex 16] - 1.05}] [expr {[tilex 16] + 1.05}]] \
-        y1 [list $yTrim [expr {$yTrim + 1.0}]] {
-    vwire metal4 $x0 $yJog [expr {[rowy -1] - 3.2}] 0.5
+foreach s {-1 1} y1 [list $yTrim [expr {$yTrim + 1.0}]] {
+    set x0 [expr {$s * ([colx 12] + $px / 2.0 - 0.8)}]
+    set x1 [expr {$s * 1.05}]
+    vwire metal4 $x0 $yJog [expr {[rowy 1] - 0.5}] 0.5
     hwire metal4 $yJog $x0 $x1 0.8
     vwire metal4 $x1 $y1 $yJog 0.8
-}
-foreach {net side} {RPP P RPN P SUMP P RPN N RPP N SUMN N} {
-    set y [expr {[rowy 14] + [dict get $topBus $net]}]
-    set xs [dict keys [dict get $used $net]]
-    set xe [expr {$side eq "P" ? [tcl::mathfunc::min {*}$xs] - 0.3 : [tcl::mathfunc::max {*}$xs] + 0.3}]
-    link $side $net $y $xe
 }
 
 # ---- AMPLIFIER --------------------------------------------------------------
 
-# amp1 above the array; its inputs come straight down on metal4 to the summing buses.
-# SENP, SENN join OUTP, OUTN (X1N, X1P) on metal4 inside the amplifier's outline.
-set yAmp 110.0
+# amp1 between the upper blocks; its inputs come down on metal4 to the summing lines, its
+# outputs on metal4 to a metal3 riser down to the X1 lines. SENP, SENN join OUTP, OUTN
+# (X1N, X1P) on metal4 inside the amplifier's outline.
 place amp1 0 $yAmp
-foreach x {-14.6 14.6} net {SUMP SUMN} {
-    set yb [expr {[rowy 14] + [dict get $topBus $net]}]
-    via3 $x $yb
-    vwire metal4 $x $yb [expr {$yAmp + 20.0}] 0.8
+foreach s {-1 1} side {P N} {
+    set x [expr {$s * 14.6}]
+    set yl [dict get $upperY SUM]
+    stack23 $x $yl
+    vwire metal4 $x $yl [expr {$yAmp + 20.0}] 0.8
     via3 $x [expr {$yAmp + 20.0}]
-}
-foreach sign {-1 1} side {P N} net {X1P X1N} {
+
     set y [expr {$yAmp + 21.0}]
-    via3 [expr {$sign * 15.4}] $y
-    via3 [expr {$sign * 5.0}] $y
-    hwire metal4 $y [expr {$sign * 15.4}] [expr {$sign * 5.0}] 0.6
-    hwire metal4 $y [expr {$sign * 15.4}] [expr {$sign * 30.0}] 0.6
-    via3 [expr {$sign * 30.0}] $y
-    rect metal3 [expr {$sign * 30.0 - 0.3}] [expr {$y - 0.3}] [expr {$sign * 30.0 + 0.3}] [expr {$y + 0.3}]
-    link $side $net $y [expr {$sign * 30.0}]
+    via3 [expr {$s * 15.4}] $y
+    via3 [expr {$s * 5.0}] $y
+    hwire metal4 $y [expr {$s * 15.4}] [expr {$s * 5.0}] 0.6
+    hwire metal4 $y [expr {$s * 15.4}] [expr {$s * 19.5}] 0.6
+    via3 [expr {$s * 19.5}] $y
+    vwire metal3 [expr {$s * 19.5}] [expr {[dict get $upperY X1] - 0.2}] [expr {$y + 0.3}] 0.4
 
-    # supplies from the tap rings
+    # supplies from the tap rings to the reset block's tracks
     foreach net {VDD VSS} y [list [expr {$yAmp + 34.0}] [expr {$yAmp + 10.0}]] {
-        via1 [expr {$sign * 17.4}] $y
-        hwire metal2 $y [expr {$sign * 17.4}] [dict get $trackXs $side $net] 0.3
-        via2 [dict get $trackXs $side $net] $y
-        touch $side $net $y
-    }
-}
-
-# ---- COMMON-MODE CAPACITORS -------------------------------------------------
-
-# Ccm, two units a side beside amp1: top plate to its track on metal4, bottom plate to VSS
-foreach side {P N} sign {-1 1} hand {-1 1} {
-    foreach y [list [expr {$yAmp + 4.0}] [expr {$yAmp + 16.0}]] {
-        set x [expr {$sign * 66.0}]
-        mim $x $y $unit $hand
-        rect metal4 $x [expr {$y - 0.5}] [dict get $trackXs $side CM$side] [expr {$y + 0.5}]
-        via3 [dict get $trackXs $side CM$side] $y
-        touch $side CM$side $y
-        via2 [expr {$x + $hand * 2.9}] [expr {$y - 1.5}]
-        link $side VSS [expr {$y - 1.5}] [expr {$x + $hand * 2.9}]
+        set xt [dict get $trackXs T4$side $net]
+        via1 [expr {$s * 17.4}] $y
+        hwire metal2 $y [expr {$s * 17.4}] $xt 0.3
+        via2 $xt $y
+        touch T4$side $net $y
     }
 }
 
@@ -592,16 +722,16 @@ foreach side {P N} sign {-1 1} hand {-1 1} {
 
 # each track only as long as its connections
 dict for {key span} $spans {
-    lassign $key side net
+    lassign $key b net
     lassign $span lo hi
-    vwire metal3 [dict get $trackXs $side $net] [expr {$lo - 0.3}] [expr {$hi + 0.3}] 0.4
+    vwire metal3 [dict get $trackXs $b $net] [expr {$lo - 0.3}] [expr {$hi + 0.3}] 0.4
 }
 
 set index 1
 foreach net {VDD VSS INP INN REFP REFN VCM P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB RST RSTB SX SXB} {
-    set side [expr {[dict exists $trackXs P $net] ? "P" : "N"}]
-    set x [dict get $trackXs $side $net]
-    set y [lindex [dict get $spans "$side $net"] 0]
+    set key [lindex [lsort [lmap k [dict keys $spans] {expr {[lindex $k 1] eq $net ? [lindex $k 0] : [continue]}}]] 0]
+    set x [dict get $trackXs $key $net]
+    set y [lindex [dict get $spans "$key $net"] 0]
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net c metal3
     port make $index
