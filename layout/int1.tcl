@@ -88,14 +88,12 @@ set core {
     {R A D}
 }
 
-# F = Cf1, M = Ccm (row 11 at the outer ends of each Cf1 block), D = dummy
+# M = Ccm (row 11, outer columns), D = dummy, E = the site of a Cf1 block (drawn apart)
 proc kind {c r} {
     global core
     if {$c <= 0 || $c >= 23 || $r <= 0 || $r >= 12} { return D }
-    if {$c <= 8 || $c >= 15} {
-        if {$r <= 10} { return F }
-        return [expr {($c <= 2 || $c >= 21) ? "M" : "D"}]
-    }
+    if {$c <= 2 || $c >= 21} { return [expr {$r == 11 ? "M" : "D"}] }
+    if {$c <= 8 || $c >= 15} { return E }
     return [lindex $core [expr {$r - 1}] [expr {($c - 9) % 3}]]
 }
 proc sideof {c} { return [expr {$c <= 11 ? "P" : "N"}] }
@@ -126,6 +124,7 @@ for {set c 0} {$c <= 23} {incr c} {
         set x [colx $c]
         set y [rowy $r]
         set k [kind $c $r]
+        if {$k eq "E"} { continue }
         unitcell $x $y $unit
         if {$k eq "D"} { short $x $y $unit }
         if {$c < 9 || $c > 14 || $r < 1 || $r > 11} { continue }
@@ -145,12 +144,14 @@ for {set c 0} {$c <= 23} {incr c} {
 }
 
 # the ring: its plates joined along the tabs of rows 0 and 12 and down columns 0 and 23;
-# row 11's dummies and Ccm units over each Cf1 block on a line of their own
+# the dummies and Ccm units outside each Cf1 block on lines of their own
 foreach r {0 12} {
     hwire metal3 [expr {[rowy $r] - 2.9}] [colx 0] [colx 23] 0.6
 }
-foreach c0 {0 15} c1 {8 23} {
-    hwire metal3 [expr {[rowy 11] - 2.9}] [colx $c0] [colx $c1] 0.6
+for {set r 1} {$r <= 11} {incr r} {
+    foreach c0 {0 21} c1 {2 23} {
+        hwire metal3 [expr {[rowy $r] - 2.9}] [colx $c0] [colx $c1] 0.6
+    }
 }
 foreach c {0 23} {
     vwire metal3 [colx $c] [expr {[busy VSS] - 0.2}] [rowy 12] 1.2
@@ -172,20 +173,42 @@ hwire metal3 [busy VSS] [colx 0] [colx 23] 0.4
 vwire metal2 0 [expr {[busy VSS] - 0.2}] [expr {[rowy 11] + 2.0}] 0.3
 via2 0 [busy VSS]
 
-# Cf1 blocks: one bottom plate under each side's 80 units, and top-plate straps over that
-# plate, so the straps' coupling lies in parallel with Cf1; the spine leaves in the channel
-# nearest amp1, over the output's metal2 riser
-foreach c0 {1 15} c1 {8 22} {
-    rect metal3 [expr {[colx $c0] - 2.6}] [expr {[rowy 1] - 3.2}] [expr {[colx $c1] + 2.6}] [expr {[rowy 10] + 2.6}]
-    for {set r 1} {$r <= 10} {incr r} {
-        hwire metal4 [rowy $r] [expr {[colx $c0] - 2.0}] [expr {[colx $c1] + 2.0}] 1.0
+# Cf1 blocks: each side's 80 units at the closest pitch (0.84 um between capms) over one
+# bottom plate, 7 columns by 12 rows less 4 sites, its inner column where column 8 was; the
+# top-plate straps run over that plate, so their coupling lies in parallel with Cf1. The spine
+# leaves between the two inner columns, then jogs to the channel between the ring's units;
+# the output's metal2 riser starts from a tab at the block's inner top corner.
+set pf 5.7
+proc cfx {s j} { global pf; return [expr {$s * (25.9 + $j * $pf)}] }
+proc cfy {i} { global pf; return [expr {77.0 - $i * $pf}] }
+foreach s {-1 1} {
+    rect metal3 [expr {[cfx $s 5] + $s * 2.6}] [expr {[cfy 11] - 2.6}] [expr {[cfx $s 0] - $s * 2.6}] [expr {[cfy 0] + 2.6}]
+    rect metal3 [expr {[cfx $s 6] + $s * 2.6}] [expr {[cfy 11] - 2.6}] [expr {[cfx $s 5] + $s * 2.6}] [expr {[cfy 0] + 2.6}]
+    for {set i 0} {$i <= 11} {incr i} {
+        for {set j 0} {$j <= 6} {incr j} {
+            if {$j == 6 && $i >= 8} { continue }
+            set x [cfx $s $j]
+            set y [cfy $i]
+            rect mimcap [expr {$x - 2.43}] [expr {$y - 2.43}] [expr {$x + 2.43}] [expr {$y + 2.43}]
+            rect mimcapcontact [expr {$x - 2.23}] [expr {$y - 2.23}] [expr {$x + 2.23}] [expr {$y + 2.23}]
+        }
+        set jl [expr {$i >= 8 ? 5 : 6}]
+        hwire metal4 [cfy $i] [expr {[cfx $s $jl] + $s * 2.0}] [expr {[cfx $s 0] - $s * 2.0}] 1.0
     }
+    # spine over the gap between the two inner columns, wide enough to merge with both
+    set xs [expr {$s * (25.9 + $pf / 2.0)}]
+    set xc [expr {[colx [expr {$s < 0 ? 8 : 15}]] + $s * $px / 2.0}]
+    vwire metal4 $xs [expr {[cfy 11] - 0.5}] [expr {[cfy 0] + 3.8}] 1.4
+    rect metal4 [expr {min($xs, $xc) - 0.5}] [expr {[cfy 0] + 2.8}] [expr {max($xs, $xc) + 0.5}] [expr {[cfy 0] + 3.8}]
+    # output tab and riser
+    rect metal3 [expr {$s * 23.3}] [expr {[cfy 0] - 0.5}] [expr {$s * 22.4}] [expr {[cfy 0] + 0.5}]
+    via2 [expr {$s * 22.85}] [cfy 0]
 }
 set ySpine [expr {[rowy 12] + 3.0}]
-foreach x [list [expr {[colx 8] - $px / 2.0}] [expr {[colx 15] + $px / 2.0}]] {
-    vwire metal4 $x [expr {[rowy 1] - 0.5}] $ySpine 1.0
-    via2 $x [rowy 10]
-    vwire metal2 $x [rowy 10] $ySpine 0.4
+foreach s {-1 1} {
+    set xc [expr {[colx [expr {$s < 0 ? 8 : 15}]] + $s * $px / 2.0}]
+    vwire metal4 $xc [expr {[cfy 0] + 2.8}] $ySpine 1.0
+    vwire metal2 [expr {$s * 22.85}] [cfy 0] $ySpine 0.4
 }
 
 # Ccm: top plates to the channel between the two units, then up
@@ -347,7 +370,7 @@ load int1 -silent
 set yTrim -70.0
 set yTop 90.5       ;# lowest line of the upper band, 1 um pitch upwards
 set yBot -9.5       ;# highest line of the lower band, 1 um pitch downwards
-set yAmp 108.5
+set yAmp 104.5
 place int1_array 0 0
 place int1_trim 0 $yTrim
 
@@ -486,17 +509,17 @@ proc block {name x0 dir y0 t0 nets gates} {
 }
 
 # upper blocks, side P from amp1 outwards (side N is their mirror image): reset of the
-# summing node, transfer, floating short with the right plate's reset, common-mode refresh
-set y0 108.0
+# summing node, transfer, reset of the right plate, common-mode refresh
+set y0 104.0
 foreach side {P N} o {N P} s {-1 1} {
     set d [expr {-$s}]
     block T4$side [expr {$s * 32.5}] $d $y0 5.5 [list X1$side SUM$side VSS RST RSTB VDD VCM] \
         [concat [tgd SUM$side X1$side RST RSTB] [tgd SUM$side VCM RST RSTB]]
     block T1$side [expr {$s * 45.6}] $d $y0 5.5 [list RP$side SUM$side VSS P2 P2B VDD] \
         [concat [tgd RP$side SUM$side P2 P2B] [tgd RP$side SUM$side P2 P2B]]
-    block T2$side [expr {$s * 61.7}] $d $y0 5.5 [list RP$side VSS RP$o VDD P1E P1EB RST RSTB VCM] \
-        [concat [tgd RP$side RP$o P1E P1EB] [tgd RP$side VCM RST RSTB]]
-    block T3$side [expr {$s * 77.8}] $d $y0 5.5 [list VCM CM$side SUM$side VSS P1 P1B P2 P2B VDD] \
+    block T2$side [expr {$s * 58.7}] $d $y0 5.5 [list RP$side VSS RST RSTB VDD VCM] \
+        [tgd RP$side VCM RST RSTB]
+    block T3$side [expr {$s * 74.8}] $d $y0 5.5 [list VCM CM$side SUM$side VSS P1 P1B P2 P2B VDD] \
         [concat [tgd CM$side VCM P2 P2B] [tgd CM$side SUM$side P1 P1B]]
 }
 
@@ -519,6 +542,11 @@ foreach side {P N} o {N P} s {-1 1} refa {REFN REFP} refb {REFP REFN} {
     block B3$side [expr {$s * 33.2}] $d $y0 5.5 [list $refa CRL$side $refb VSS DP DPB DN DNB VDD] \
         [concat [tg CRL$side $refa DP DPB] [tg CRL$side $refa DP DPB] [tg CRL$side $refb DN DNB] [tg CRL$side $refb DN DNB]]
 }
+
+# floating short below the core, between the right plates' risers to the trim row: side P's
+# gate left of the axis, side N's (turned round) right of it
+block SPP -19.3 1 $y0 5.5 {P1E P1EB VDD RPP VSS RPN} [tgd RPP RPN P1E P1EB]
+block SPN 19.3 -1 $y0 5.5 {P1E P1EB VDD RPN VSS RPP} [tgd RPN RPP P1E P1EB]
 
 # ---- BANDS ------------------------------------------------------------------
 
@@ -560,27 +588,26 @@ set xJoin [dict create VDD -87.2 P1 -87.8 P1B -88.4 VCM -89.0]
 # VSS lines; the phase lines between VDD and VCM.
 set xSpine [expr {[colx 8] - $px / 2.0}]
 set xCcm [expr {[colx 1] + $px / 2.0}]
-set upper {X1 SUM VSS RPP VSS RPN VDD P2 P2B P1 P1B P1E P1EB RST RSTB VCM CM}
+set upper {X1 SUM VSS RP VDD P2 P2B P1 P1B RST RSTB VCM CM}
 set tops {T1 T2 T3 T4}
 set k -1
 foreach net $upper {
     incr k
     set y [expr {$yTop + $k}]
     dict set upperY $net $y
-    if {$net in {X1 SUM CM}} {
+    if {$net in {X1 SUM CM RP}} {
         foreach side {P N} s {-1 1} {
             set points [blocksWith $net$side $tops $side]
             switch $net {
-                X1  { lappend points =[expr {-$s * $xSpine}] [expr {$s * 19.5}] }
+                X1  { lappend points =[expr {$s * 22.85}] [expr {$s * 19.5}] }
                 SUM { lappend points [expr {-$s * $xSpine}] [expr {$s * 14.6}] }
                 CM  { lappend points [expr {-$s * $xCcm}] }
+                RP  { lappend points [expr {$s * 10.0}] }
             }
             line $y $net$side $points
         }
     } else {
         set points [blocksWith $net $tops]
-        if {$net eq "RPP"} { lappend points -10.0 }
-        if {$net eq "RPN"} { lappend points 10.0 }
         if {$net eq "VSS"} { lappend points -85.1 85.1 }
         if {[dict exists $xJoin $net]} { lappend points =[dict get $xJoin $net] }
         line $y $net $points
@@ -589,7 +616,7 @@ foreach net $upper {
 set yRP [expr {[rowy 12] + 4.5}]
 foreach s {-1 1} {
     # Cf1 spines: output on metal2 straight onto its line, summing node on metal4
-    vwire metal2 [expr {$s * $xSpine}] [rowy 12] [dict get $upperY X1] 0.4
+    vwire metal2 [expr {$s * 22.85}] [rowy 12] [dict get $upperY X1] 0.4
     vwire metal4 [expr {$s * $xSpine}] [rowy 12] [dict get $upperY SUM] 1.0
     via3 [expr {$s * $xSpine}] [dict get $upperY SUM]
     rect metal3 [expr {$s * $xSpine - 0.25}] [expr {[dict get $upperY SUM] - 0.25}] [expr {$s * $xSpine + 0.25}] [expr {[dict get $upperY SUM] + 0.25}]
@@ -597,13 +624,13 @@ foreach s {-1 1} {
     vwire metal4 [expr {$s * $xCcm}] [rowy 12] [dict get $upperY CM] 0.6
     stack23 [expr {$s * $xCcm}] [dict get $upperY CM]
     # core right plates
-    vwire metal3 [expr {$s * 10.0}] $yRP [expr {[dict get $upperY RP[expr {$s < 0 ? "P" : "N"}]] + 0.2}] 0.4
+    vwire metal3 [expr {$s * 10.0}] $yRP [expr {[dict get $upperY RP] + 0.2}] 0.4
 }
 
 # Lower band. Plate lines highest, next to the array's buses and the trim row's risers; the
 # crossing plate lines between VSS lines; the phase lines between VDD and VSS; references apart.
 set lower {LP X CRL IN VSS LPP VSS CRLN VDD P1 P1B P2A P2AB SX SXB DP DPB DN DNB VSS REFP REFN VCM}
-set bottoms {B1 B2 B3}
+set bottoms {B1 B2 B3 SP}
 set xTrimRiser [dict create X 83.0 LP 83.9 VCM 84.8 VDD 85.7 VSS 86.6]
 set xDrop [dict create CRL 18.55 X 17.35 LP 10.0]
 set k -1
@@ -686,6 +713,25 @@ foreach s {-1 1} y1 [list $yTrim [expr {$yTrim + 1.0}]] {
     hwire metal4 $yJog $x0 $x1 0.8
     vwire metal4 $x1 $y1 $yJog 0.8
 }
+
+# the floating short's links: right plates from their risers, each side's own lowest; the
+# crossing pair with a VSS line between; the phases on the levels that the input and range
+# lines leave free at the centre
+foreach s {-1 1} side {P N} o {N P} {
+    set xr [expr {$s * ([colx 12] + $px / 2.0 - 0.8)}]
+    stack23 $xr -45.0
+    line -45.0 RP$side [list SP$side]
+    hwire metal2 -45.0 $xr [dict get $trackXs SP$side RP$side] 0.3
+}
+foreach y {-44.0 -42.0} net {RPN RPP} blk {SPP SPN} s {1 -1} {
+    set xr [expr {$s * ([colx 12] + $px / 2.0 - 0.8)}]
+    stack23 $xr $y
+    line $y $net [list $blk]
+    hwire metal2 $y $xr [dict get $trackXs $blk $net] 0.3
+}
+line -43.0 VSS {SPP SPN}
+line [dict get $lowerY 3] P1E {SPP SPN}
+line [dict get $lowerY 1] P1EB {SPP SPN}
 
 # ---- AMPLIFIER --------------------------------------------------------------
 
