@@ -115,6 +115,9 @@ set buses {VSS CRL X LP}
 proc busy {net} { global buses; return [expr {-4.5 - [lsearch $buses $net]}] }
 set bottoms [dict create A LP R CRL X X D VSS]
 
+# Cs_X's three small units of each side: two in one centre dummy site, one in the other,
+# mirrored between the sides so that the core stays point-symmetric
+set smallUnits [dict create 10,5 2 10,7 1 13,7 2 13,5 1]
 set reach {}
 set used {}
 for {set c 0} {$c <= 23} {incr c} {
@@ -125,6 +128,26 @@ for {set c 0} {$c <= 23} {incr c} {
         set y [rowy $r]
         set k [kind $c $r]
         if {$k eq "E"} { continue }
+        if {[dict exists $smallUnits $c,$r]} {
+            # Cs_X's small units on a plate of a unit's outline: bottom plate to the X track,
+            # top plates on metal4 to the channel
+            set n [dict get $smallUnits $c,$r]
+            set dir [expr {-$mirror}]
+            rect metal3 [expr {$x - 2.6}] [expr {$y - 3.2}] [expr {$x + 2.6}] [expr {$y + 2.6}]
+            set xs [expr {$n == 2 ? [list [expr {$x - 1.2}] [expr {$x + 1.2}]] : [list $x]}]
+            foreach xu $xs {
+                rect mimcap [expr {$xu - 0.5}] [expr {$y - 0.5}] [expr {$xu + 0.5}] [expr {$y + 0.5}]
+                rect mimcapcontact [expr {$xu - 0.3}] [expr {$y - 0.3}] [expr {$xu + 0.3}] [expr {$y + 0.3}]
+            }
+            set xin [expr {$dir < 0 ? [tcl::mathfunc::max {*}$xs] + 0.3 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+            set tx [expr {$x + $dir * ($px / 2.0 - 0.8)}]
+            hwire metal4 $y $xin $tx 0.6
+            dict set used RP$side $tx 1
+            set tx [expr {$x + $mirror * [dict get $trackOff X]}]
+            via2 $tx [expr {$y - 2.9}]
+            if {![dict exists $reach X$side $tx] || [dict get $reach X$side $tx] < $y} { dict set reach X$side $tx $y }
+            continue
+        }
         unitcell $x $y $unit
         if {$k eq "D"} { short $x $y $unit }
         if {$c < 9 || $c > 14 || $r < 1 || $r > 11} { continue }
@@ -242,7 +265,6 @@ dict for {net xs} $used {
 load int1_trim -silent
 set wt 4.2
 set yRowN -3.5
-set ySelP -5.6      ;# XP left, XN right
 set yLP -6.4
 set yVCM -7.2
 set yLN -8.0
@@ -260,7 +282,9 @@ proc mim1 {x y} {
     rect mimcapcontact [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-# rows: P is k = -3 dummy, -2..0 Cs_X, 1..31 trim, 32 dummy; N is 0 dummy, 1..31, 32..34 Cs_X, 35 dummy
+# rows: P is k = -3..0 dummies, 1..31 trim, 32 dummy; N is 0 dummy, 1..31, 32..35 dummies.
+# Cs_X's three small units of each side sit in the core; their sites here stay as dummies,
+# so that trim units 1 and 31 keep the surroundings they had.
 foreach row {P N} y [list 0 $yRowN] dx {-1.05 1.05} {
     set ks [expr {$row eq "P" ? [list -3 -2 -1 0] : [list 0]}]
     for {set k 1} {$k <= 31} {incr k} { lappend ks $k }
@@ -268,22 +292,15 @@ foreach row {P N} y [list 0 $yRowN] dx {-1.05 1.05} {
     foreach k $ks {
         set x [expr {[tilex $k] + $dx}]
         mim1 $x $y
-        if {$k == [lindex $ks 0] || $k == [lindex $ks end]} {
+        if {$k < 1 || $k > 31} {
             # dummy: both plates to the VSS line above the rows
             short $x $y 1.0
             vwire metal3 $x [expr {$y + 0.6}] [expr {$yVssTop + 0.2}] 0.4
-        } elseif {$k < 1 || $k > 31} {
-            # Cs_X unit: bottom plate down to its line
-            vwire metal3 $x [expr {$y - 1.2}] [expr {$ySelP + 0.2}] 0.4
         }
     }
-    set first [expr {[tilex [lindex $ks 1]] + $dx}]
-    set last [expr {[tilex [lindex $ks end-1]] + $dx}]
-    hwire metal4 $y [expr {$first - 0.4}] [expr {$last + 0.4}] 0.8
+    hwire metal4 $y [expr {[tilex 1] + $dx - 0.4}] [expr {[tilex 31] + $dx + 0.4}] 0.8
 }
 hwire metal3 $yVssTop [expr {[tilex -3] - 1.35}] [expr {[tilex 35] + 1.35}]
-hwire metal3 $ySelP [expr {[tilex -3] - 1.35}] [expr {[tilex 0] - 1.05 + 0.3}]
-hwire metal3 $ySelP [expr {[tilex 32] + 1.05 - 0.3}] [expr {[tilex 35] + 1.35}]
 
 # side N's top plates come down through the gap beside P unit 16 on metal3
 set xh [expr {[tilex 16] + 1.05}]
@@ -631,7 +648,7 @@ foreach s {-1 1} {
 # crossing plate lines between VSS lines; the phase lines between VDD and VSS; references apart.
 set lower {LP X CRL IN VSS LPP VSS CRLN VDD P1 P1B P2A P2AB SX SXB DP DPB DN DNB VSS REFP REFN VCM}
 set bottoms {B1 B2 B3 SP}
-set xTrimRiser [dict create X 83.0 LP 83.9 VCM 84.8 VDD 85.7 VSS 86.6]
+set xTrimRiser [dict create LP 83.9 VCM 84.8 VDD 85.7 VSS 86.6]
 set xDrop [dict create CRL 18.55 X 17.35 LP 10.0]
 set k -1
 foreach net $lower {
@@ -642,7 +659,7 @@ foreach net $lower {
         foreach side {P N} s {-1 1} {
             set points [blocksWith $net$side $bottoms $side]
             if {[dict exists $xDrop $net]} { lappend points [expr {$s * [dict get $xDrop $net]}] }
-            if {$net in {LP X}} { lappend points [expr {$s * [dict get $xTrimRiser $net]}] }
+            if {$net eq "LP"} { lappend points [expr {$s * [dict get $xTrimRiser $net]}] }
             line $y $net$side $points
         }
     } else {
@@ -676,11 +693,8 @@ foreach s {-1 1} {
 set yTrimLP [expr {$yTrim + $yLP}]
 set yTrimVCM [expr {$yTrim + $yVCM}]
 set yTrimLN [expr {$yTrim + $yLN}]
-set yTrimX [expr {$yTrim + $ySelP}]
 set yTapN [expr {$yTrim + $yp + 1.2}]
 set yTapP [expr {$yTrim + $yn - 1.2}]
-hwire metal3 $yTrimX -83.2 -81.0 0.4
-hwire metal3 $yTrimX 81.0 83.2 0.4
 hwire metal3 $yTrimLP -84.1 -64.5 0.4
 hwire metal3 $yTrimLN 64.5 84.1 0.4
 hwire metal3 $yTrimVCM -85.0 -64.5 0.4
@@ -692,7 +706,6 @@ foreach s {-1 1} {
     via1 [expr {$s * 86.6}] $yTapP
     via2 [expr {$s * 86.6}] $yTapP
     vwire metal3 [expr {$s * 86.6}] [expr {$yTapP - 0.2}] [expr {[busy VSS] + 0.2}] 0.4
-    vwire metal3 [expr {$s * 83.0}] [expr {$yTrimX - 0.2}] [expr {[dict get $lowerY 1] + 0.2}] 0.4
 }
 vwire metal3 -83.9 [expr {$yTrimLP - 0.2}] [expr {[dict get $lowerY 0] + 0.2}] 0.4
 vwire metal3 83.9 [expr {$yTrimLN - 0.2}] [expr {[dict get $lowerY 0] + 0.2}] 0.4
