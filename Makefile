@@ -4,7 +4,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png test unit signoff demo clean
+.PHONY: all netlists layout layout-png wiring test unit signoff demo clean
 
 all: netlists layout
 
@@ -51,6 +51,10 @@ datasheet-plots:
 layout-png: build/layout/amp1.gds build/layout/int1.gds
 	klayout -zz -r layout/amp1_png.py -rd gds=build/layout/amp1.gds -rd png=doc/amp1_layout.png
 	klayout -zz -r layout/amp1_png.py -rd gds=build/layout/int1.gds -rd png=doc/int1_layout.png
+
+# Wiring capacitance of the drawn first integrator by net, from its extraction
+wiring: build/layout/int1.spice
+	python3 layout/wiring.py build/layout/int1.flat.spice
 
 unit:
 	python3 -m pytest -q tests

@@ -243,3 +243,23 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The model first counted the extracted wiring beside each capacitor as summing-node load**
   (0.22 pF beside Cf1, 26 fF beside Cs_A and Cr1). Fix: it is added to its capacitor, so b1 and
   a1 read 0.1246.
+- **The redrawn first integrator's trim step read 0.297-0.310 % at tt (ratio bench, 8 samples),
+  over the locked 0.3 %.** Cf1's top-plate straps crossed 2.5 um gaps over its own bottom plate
+  at the array's 7.4 um pitch, which raised Cf1 from 4235 to 4284 fF, so a1 = Cr1 / Cf1 sat
+  1.4 % under 1/8; the bench's corrected means take the nominal Cf1 / Cr1 of 8, and the
+  leftover window residue moved single steps. The trim units themselves were unchanged. Fix:
+  Cf1's units at the closest pitch (0.84 um between capms) on one plate, 4238 fF; step
+  0.281-0.284 %.
+- **Cf1's plate painted after its capm erased the capm in Magic**, which keeps capm on the
+  metal3 plane: DRC found MIM contacts without capm and LVS lost the units. Fix: the plate
+  first, then capm and contacts.
+- **The first redraw shorted LPP to LPN and CRLP to CRLN.** A side's band line took every block
+  holding its net, including the other side's block that borrows it for a P2A short, so it ran
+  across the axis onto the other side's line at the same height. Fix: a side's line takes only
+  its own side's blocks.
+- **int1_offset still misses at ss_cold on the redrawn cell: 0.350 % FS (int1_ratio,
+  extracted), from 0.99 %.** Runs on copies of an earlier redraw's extraction (0.380 % then)
+  put the rest on load rather than P/N coupling (now under 10 fF a pair): without X1's wiring to
+  VSS 0.301 %, without the right plates' wiring to VSS, VDD, VCM and SUM 0.326 %, without all
+  SUM and X1 wiring outside Cf1 0.248 %. Most of X1's remaining wiring is Cf1's bottom plate to
+  the substrate. Not mended.
