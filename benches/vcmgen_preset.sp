@@ -1,16 +1,17 @@
-vcmgen preset: VCM dragged to VDD through the reset switches until the ramp ends
+vcmgen preset: VCM dragged to a rail through the reset switches until the ramp ends
 * vcmgen with the reset path of both integrators: each summing node pulled to presetv * VDD
 * through 1 kohm until the 10 us ramp ends (as the modulator's preset test does) and tied to VCM
 * by its reset switch while the por holds RST; the right plates' reset switches load VCM as
-* well. presetv = 1 drags VCM to VDD, the state in which NCAS starves. vcm_back_us: time after the ramp's end from which VCM stays within 20 mV of its value
-* 40 us later; vcm_end_v: that value; vcm_ramp_end_v: VCM as the pull ends.
+* well. presetv = 1 drags VCM to VDD, the state in which NCAS starves.
+* vcm_back_us: time after the ramp's end from which VCM stays within 20 mV of its value at
+* 48-50 us; vcm_end_v: that value; vcm_ramp_end_v: VCM as the pull ends.
 
 .param presetv=1
 Vdd VDD 0 pwl(0 0 10u {vdd})
 Xvcm VDD 0 VCM vcmgen
 Xpor VDD 0 RST RSTB por
 
-* summing nodes: amp input gates and wiring (int1 from its extraction, int2 estimated)
+* summing nodes: amp input gates and wiring outside Cf (int1 about 0.27 pF extracted), estimates
 bs1 S1 0 i = time < 10u ? (v(S1) - {presetv} * v(VDD)) / 1k : 0
 bs2 S2 0 i = time < 10u ? (v(S2) - {presetv} * v(VDD)) / 1k : 0
 bs3 S3 0 i = time < 10u ? (v(S3) - {presetv} * v(VDD)) / 1k : 0
@@ -23,7 +24,7 @@ Xr1 S1 VCM RST RSTB VDD 0 tgd
 Xr2 S2 VCM RST RSTB VDD 0 tgd
 Xr3 S3 VCM RST RSTB VDD 0 tgd
 Xr4 S4 VCM RST RSTB VDD 0 tgd
-* right plates: sampling and reference capacitors' plates and wiring
+* right plates: switch and wiring load, estimates
 Cp1 P1 0 0.3p
 Cp2 P2 0 0.3p
 Cp3 P3 0 0.1p

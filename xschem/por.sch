@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l19 lab=P2}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l20 lab=XT}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l22 lab=VDD}
-T {pull-up of XT, about 0.2 uA: its mobility falls with temperature as Ut rises, so C n Ut / I spreads 1.8x, not 3x} 40 240 0 0 0.2 0.2 {}
+T {pull-up of XT, 0.23 / 0.38 / 0.53 uA (ss_cold / tt / ff_hot): Ut rises with it from cold to hot, so C n Ut / I spreads 1.8x} 40 240 0 0 0.2 0.2 {}
 T {level detector: E high until the stack MS1, MR4-MR7, MS3 conducts (VDD about Vtp + Vtn + its drop); while E is high MNJ feeds G and MNX holds XT, so the timer runs from the crossing} -20 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=MS1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l23 lab=VDD}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1220 420 0 1 {name=l39 lab=D}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l40 lab=R3}
 C {devices/lab_pin.sym} 1180 450 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l42 lab=VSS}
-T {long nfets as resistor: the crossing falls where the stack current is resistor-limited, 1.31-1.51 V over corners; about 0.28 uA at 1.8 V} 340 490 0 0 0.2 0.2 {}
+T {long nfets as resistor: the crossing falls where the stack current is resistor-limited, 1.03-1.47 V over corners and crossings on a 1 ms ramp; most of the 0.30 uA the por draws at tt} 340 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MS3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l43 lab=D}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l44 lab=VSS}

@@ -171,10 +171,10 @@ C {devices/lab_pin.sym} 20 1070 0 1 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l118 lab=NCAS}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l119 lab=VCM}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l120 lab=VSS}
-T {VCM high: pulls NCAS to VCM - Vtn, XMNC conducts. Running, NCAS is -0.01..+0.10 V from VCM with 0.75-1.2 V of body bias: off, 2 pA at tt, 50 pA at ff_hot. W = 4: back from VCM at VDD in 23 us at ss_cold (29 us at W = 0.42)} 60 1140 0 0 0.2 0.2 {}
+T {VCM high: pulls NCAS to VCM - Vtn, XMNC conducts. Running, NCAS is -0.01..+0.10 V from VCM with 0.75-1.2 V of body bias: off, 2 pA at tt, 50 pA at ff_hot. W = 4: back from VCM at VDD in 23 us at ss_cold (29 us at W = 0.42) alone, 8 us with XMSPN (vcmgen_preset)} 60 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1250 0 0 {name=MSPN L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1220 0 1 {name=l121 lab=VCM}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l122 lab=NCAS}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=l123 lab=PCAS}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l124 lab=VCM}
-T {VCM dragged high: XMBNL starves NCAS, XMSUN alone holds it at VCM - Vtn, too low to sink. PCAS is then far below VCM, so this pulls NCAS up to VCM. Running, PCAS is 0.11-0.22 V below VCM: subthreshold, a small part of XMBNL's current. Body at VCM, own n-well} 60 1290 0 0 0.2 0.2 {}
+T {VCM dragged high: XMBNL starves NCAS, XMSUN alone holds it at VCM - Vtn, too low to sink. PCAS is then far below VCM, so this pulls NCAS up to VCM. Running, PCAS is 0.11-0.22 V below VCM: 11 pA at tt, 7.8 nA at ff_hot against 164 nA in XMBNL, VCM moves 0.1 mV. Body at VCM, own n-well} 60 1290 0 0 0.2 0.2 {}

@@ -63,6 +63,23 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   check reports a negative Pclm. Fix: an lvt stack of 10 um devices and a detector that trips near
   VDD - |Vtp|. The `por` bench now gives 2.04 us (ff_hot) to 5.44 us (ss_cold); ss_cold
   stays in `signoff/pending`.
+- **The power-on reset timed its release from a supply level.** The lvt stack starts to charge the
+  timing capacitor at 1.46 / 1.37 / 1.27 V (ss_cold / tt / ff_hot), so the release spread 3.4 us
+  (2.04-5.44 us, missing 5 us at ss_cold), no resize brought the ss_cold / ff_hot ratio under 2.5,
+  and on a 40 us ramp at tt RST fell 6.6 us before the ramp ended. Fix: the release is timed from
+  the end of the ramp: a 0.8 pF MIM from VDD into a diode-connected nfet, whose current after the
+  ramp decays as C n Ut / t whatever the process, mirrored 17:1 against a long lvt pull-up whose
+  current rises from ss_cold to ff_hot as Ut does, so part of the spread cancels. `por` bench,
+  schematic: 2.41 / 2.86 / 4.32 us (ff_hot / tt / ss_cold), 2.39-3.98 us at the four crossings; on
+  a 40 us ramp 1.0-3.4 us after its end. A level detector (lvt pfet diode, long-nfet resistor,
+  nfet diode, mirrored 3.5:1 against a pull-up that RSTB switches off) holds the timer until VDD
+  reaches 1.04 / 1.30 / 1.47 V on a 1 ms ramp.
+  - The first level detector compared a three-diode stack with a long-pfet current: it tripped
+    below 0.5 V at ff_hot and not at all at ss_cold. Comparing where the stack current is
+    limited by its long-nfet resistor brought the spread to about 0.45 V.
+  - Fed into the timer's diode alone, the detector could not hold RST at ss_cold below 1.1 V:
+    the feeding nfet has Vgs = VDD - 0.47 V there. Fix: a second nfet holds XT low directly,
+    and two inverters square the detector's output, which moves over a few hundred mV of VDD.
 
 ## Loop and modulator
 
@@ -175,6 +192,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
     -40 C. With W = 4 um and the body at PCAS in its own n-well it takes 7.2 us.
   - W = 2 um, L = 0.5 um started fastest but leaked 9 nA at ff, 125 C, 1.62 V, where its |Vtp| is
     0.13 V. L = 1 um leaks 1.1 nA there.
+- **Started from VDD, vcmgen took 22-24 us to bring VCM back.** The reset switches tie the summing
+  nodes to VCM, so a summing node held at VDD drags VCM up; XMBNL (gate at VCM) then gives NCAS
+  about 1 nA, XMSUN holds NCAS at VCM - Vtn, and the N side sinks 0.15-0.18 uA at VCM = 0.9-1.0 V
+  against 0.32 uA running. `make startup-checks` from VDD gave startup_cm 326.9 mV and toggle
+  19.9 us (ss_cold). The short `vcmgen_preset` bench (the reset path of both integrators, each
+  summing node at VDD through 1 kohm until the ramp ends) shows it in seconds: VCM back within
+  20 mV 22.4 us after the ramp at ss_cold. Fix: XMSPN, a long lvt pfet from VCM to NCAS with its
+  gate at PCAS and its body at VCM in its own n-well; PCAS falls far below VCM only while the P
+  side is starved. `vcmgen_preset`: 8.0 / 4.6 / 3.7 us (ss_cold / tt / ff_hot); VCM unchanged
+  within 0.1 mV and supply current within 0.1 % (`vcmgen_start`).
 - **The planted amp1 fault stopped being caught.** It changed amp1's schematic, but once int1 was
   drawn every bench simulates amp1 from the extracted layout, so no figure moved. Fix: the planted
   circuit fault is now in the trim decoder, which stays a schematic, and is caught by
