@@ -178,7 +178,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   mode with its own final value. Cause: vcmgen had no start-up device (next entry). With it, the
   start from 0 V recovers (corrected mean -0.28 % FS); the start from VDD still comes back too
   late for the window (startup_cm 327 mV, toggle 19.9 us), because vcmgen needs about 23 us at
-  ss_cold to leave VDD. Not mended yet: `review_r1_runs` stands in `signoff/pending`.
+  ss_cold to leave VDD. Mended by XMSPN in vcmgen (entry below) with the ramp-timed por: from
+  VDD startup_cm 6.0 mV, toggle 5.8 us, mean 0.00 % FS (corrected -0.28 %); from 0 V 17.9 mV,
+  11.7 us, -0.78 % (-0.28 %); the ff_hot hold 9.8 mV (corrected -0.28 %); extracted first
+  integrator.
 - **vcmgen has no start-up device and does not start by itself.** Alone on a 10 us supply ramp
   (`vcmgen_start` bench, schematic) it stayed in its zero-current state: VCM 0.05 V at tt and
   ss_cold, 0.21 V at ff_hot. With VCM low, XMBPL (gate at VCM) is off, PCAS floats up to XP and
