@@ -8,7 +8,7 @@ C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} -400 -160 0 0 {name=p3 lab=RST}
 C {devices/opin.sym} -400 -140 0 0 {name=p4 lab=RSTB}
-T {RST holds through the supply ramp and about C n Ut / I after its end (ramp timer), and until VDD passes about 1.3-1.5 V on a slow ramp (level detector, which feeds the timer)} -20 -190 0 0 0.25 0.25 {}
+T {RST holds through the supply ramp and about C n Ut / I after its end (ramp timer), and on a slow ramp until VDD passes 1.03-1.47 V, tracking Vtn + |Vtp| (level detector, which feeds the timer)} -20 -190 0 0 0.25 0.25 {}
 T {ramp timer: CR passes C dVDD/dt into the diode MD; after the ramp G decays through MD as C n Ut / t, whatever the process; MM (17 x MD) holds XT low until that falls below the pull-up current} -20 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CR model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=VDD}
