@@ -96,7 +96,7 @@ modulator-sweep: netlists layout
 # Both ranges' left-plate settling at input common modes of 0.6, 0.8 and 1.2 V, every corner.
 settle-sweep: netlists
 	signoff sim signoff/ibads.toml settle --corner tt,ss_cold,ff_hot --at vcm=0.6,0.8,1.2 \
-	  --out build/signoff/sweep-settle -j 3
+	  --out build/signoff/sweep-settle -j 2
 
 # Sixteen mismatch samples of the modulator at tt, zero input: the random offset.
 mean-mismatch: netlists layout

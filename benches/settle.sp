@@ -1,5 +1,9 @@
 settle: capbank1 left-plate settling in P1 and P2A, range A and B, trim code 16
-* {vcm} is the input common mode; the bank's VCM (vcmgen) and the amplifier inputs sit at mid-rail
+* {vcm} is the input common mode; the bank's VCM (vcmgen) and the amplifier inputs sit at mid-rail.
+* The run starts in P2A of a running loop: the left plates of each pair shorted to each other at
+* the input common mode (.ic on the floating pair), the right plates at the amplifier inputs.
+* Each cell's error decays to a static floor (leakage and injection, read at the phase's end):
+* tau is taken from the floor-corrected error at 1e-2 and 1e-4, and the floor is printed apart.
 .param range=1 step=0.4
 .param t1=155n
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 method=gear
@@ -14,6 +18,9 @@ vvcm vcms 0 {vdd/2}
 rvcm vcms vcm 1k
 cvcm vcm 0 5p
 vamp amp 0 {vdd/2}
+* left plates of Cs_A (and, through the closed select gates, Cs_X and the selected trim units)
+* as the previous sampling phase left them
+.ic v(xbank.lpp)={vcm} v(xbank.lpn)={vcm}
 * phases, 1 ns edges through 50 ohm: P1E falls 180 ns after P1 rises (sampling instant),
 * P1 3 ns later, P2A 2 ns after that, P2 3 ns after P2A
 vp1 p1s 0 pwl(0 0 {t1} 0 {t1+1n} {vdd} {t1+183n} {vdd} {t1+184n} 0)
@@ -64,57 +71,71 @@ tran 0.1n 520n
 let vd = 0.8
 let tau = 0
 let err = 0
+let flr = 0
 let ptau = 0
-let perr = 0
+let pflr = 0
 set found = 0
-* cell a: charge error across it at the sampling instant, left-to-left decay for tau
+* cell a: charge error across it at the sampling instant; left-to-left error, its floor
+* at the phase's end, and tau from the floor-corrected error
 let e_a = 1 - ((v(xbank.lpp) - v(rpp)) - (v(xbank.lpn) - v(rpn)))/vd
 let l_a = 1 - (v(xbank.lpp) - v(xbank.lpn))/vd
 let r_a = (v(xbank.lpp) - v(xbank.lpn))/vd
-let t1_a = -1
-meas tran t1_a when l_a=1e-2 fall=last from=155n to=335n > /dev/null
-let t2_a = -1
-meas tran t2_a when l_a=1e-4 fall=last from=155n to=335n > /dev/null
 let e_a_s = -1
 meas tran e_a_s find e_a at=335n > /dev/null
+let fl_a = 1e9
+meas tran fl_a find l_a at=335n > /dev/null
+let fr_a = 1e9
+meas tran fr_a find r_a at=516n > /dev/null
+let lc_a = l_a - fl_a
+let rc_a = r_a - fr_a
+let t1_a = -1
+meas tran t1_a when lc_a=1e-2 fall=last from=155n to=335n > /dev/null
+let t2_a = -1
+meas tran t2_a when lc_a=1e-4 fall=last from=155n to=335n > /dev/null
 let p1_a = -1
-meas tran p1_a when r_a=1e-2 fall=last from=341n to=516n > /dev/null
+meas tran p1_a when rc_a=1e-2 fall=last from=341n to=516n > /dev/null
 let p2_a = -1
-meas tran p2_a when r_a=1e-4 fall=last from=341n to=516n > /dev/null
-let p_a_s = -1
-meas tran p_a_s find r_a at=516n > /dev/null
-let ok_a = (t1_a gt 0)*(t2_a gt 0)*(p1_a gt 0)*(p2_a gt 0)
-let x = (t2_a - t1_a)/ln(100)
-if x gt tau
-  let tau = x
-end
-let x = abs(e_a_s)
-if x gt err
-  let err = x
-end
-let x = (p2_a - p1_a)/ln(100)
-if x gt ptau
-  let ptau = x
-end
-let x = abs(p_a_s)
-if x gt perr
-  let perr = x
+meas tran p2_a when rc_a=1e-4 fall=last from=341n to=516n > /dev/null
+let ok_a = (t1_a gt 0)*(t2_a gt 0)*(p1_a gt 0)*(p2_a gt 0)*(abs(fl_a) lt 1)*(abs(fr_a) lt 1)
+if ok_a
+  let x = (t2_a - t1_a)/ln(100)
+  if x gt tau
+    let tau = x
+  end
+  let x = abs(e_a_s)
+  if x gt err
+    let err = x
+  end
+  let x = abs(fl_a)
+  if x gt flr
+    let flr = x
+  end
+  let x = (p2_a - p1_a)/ln(100)
+  if x gt ptau
+    let ptau = x
+  end
+  let x = abs(fr_a)
+  if x gt pflr
+    let pflr = x
+  end
 end
 let f = $found + ok_a
 set found = "$&f"
 let tau_ns = tau*1e9
 let taus = 180n/tau
 let err_ppm = err*1e6
+let flr_ppm = flr*1e6
 let ptau_ns = ptau*1e9
 let ptaus = 175n/ptau
-let perr_ppm = perr*1e6
+let pflr_ppm = pflr*1e6
 if $found = 1
   echo "settle_tau_a_ns = $&tau_ns"
   echo "settle_taus_a = $&taus"
   echo "settle_error_a_ppm = $&err_ppm"
+  echo "settle_floor_a_ppm = $&flr_ppm"
   echo "p2a_tau_a_ns = $&ptau_ns"
   echo "p2a_taus_a = $&ptaus"
-  echo "p2a_error_a_ppm = $&perr_ppm"
+  echo "p2a_floor_a_ppm = $&pflr_ppm"
 end
 * range B, code 16: Cs_B = 1 pF a side, full scale 0.4 V differential
 alterparam range = 1
@@ -124,162 +145,209 @@ tran 0.1n 520n
 let vd = 0.4
 let tau = 0
 let err = 0
+let flr = 0
 let ptau = 0
-let perr = 0
+let pflr = 0
 set found = 0
-* cell a: charge error across it at the sampling instant, left-to-left decay for tau
+* cell a: charge error across it at the sampling instant; left-to-left error, its floor
+* at the phase's end, and tau from the floor-corrected error
 let e_a = 1 - ((v(xbank.lpp) - v(rpp)) - (v(xbank.lpn) - v(rpn)))/vd
 let l_a = 1 - (v(xbank.lpp) - v(xbank.lpn))/vd
 let r_a = (v(xbank.lpp) - v(xbank.lpn))/vd
-let t1_a = -1
-meas tran t1_a when l_a=1e-2 fall=last from=155n to=335n > /dev/null
-let t2_a = -1
-meas tran t2_a when l_a=1e-4 fall=last from=155n to=335n > /dev/null
 let e_a_s = -1
 meas tran e_a_s find e_a at=335n > /dev/null
+let fl_a = 1e9
+meas tran fl_a find l_a at=335n > /dev/null
+let fr_a = 1e9
+meas tran fr_a find r_a at=516n > /dev/null
+let lc_a = l_a - fl_a
+let rc_a = r_a - fr_a
+let t1_a = -1
+meas tran t1_a when lc_a=1e-2 fall=last from=155n to=335n > /dev/null
+let t2_a = -1
+meas tran t2_a when lc_a=1e-4 fall=last from=155n to=335n > /dev/null
 let p1_a = -1
-meas tran p1_a when r_a=1e-2 fall=last from=341n to=516n > /dev/null
+meas tran p1_a when rc_a=1e-2 fall=last from=341n to=516n > /dev/null
 let p2_a = -1
-meas tran p2_a when r_a=1e-4 fall=last from=341n to=516n > /dev/null
-let p_a_s = -1
-meas tran p_a_s find r_a at=516n > /dev/null
-let ok_a = (t1_a gt 0)*(t2_a gt 0)*(p1_a gt 0)*(p2_a gt 0)
-let x = (t2_a - t1_a)/ln(100)
-if x gt tau
-  let tau = x
-end
-let x = abs(e_a_s)
-if x gt err
-  let err = x
-end
-let x = (p2_a - p1_a)/ln(100)
-if x gt ptau
-  let ptau = x
-end
-let x = abs(p_a_s)
-if x gt perr
-  let perr = x
+meas tran p2_a when rc_a=1e-4 fall=last from=341n to=516n > /dev/null
+let ok_a = (t1_a gt 0)*(t2_a gt 0)*(p1_a gt 0)*(p2_a gt 0)*(abs(fl_a) lt 1)*(abs(fr_a) lt 1)
+if ok_a
+  let x = (t2_a - t1_a)/ln(100)
+  if x gt tau
+    let tau = x
+  end
+  let x = abs(e_a_s)
+  if x gt err
+    let err = x
+  end
+  let x = abs(fl_a)
+  if x gt flr
+    let flr = x
+  end
+  let x = (p2_a - p1_a)/ln(100)
+  if x gt ptau
+    let ptau = x
+  end
+  let x = abs(fr_a)
+  if x gt pflr
+    let pflr = x
+  end
 end
 let f = $found + ok_a
 set found = "$&f"
-* cell x: charge error across it at the sampling instant, left-to-left decay for tau
+* cell x: charge error across it at the sampling instant; left-to-left error, its floor
+* at the phase's end, and tau from the floor-corrected error
 let e_x = 1 - ((v(xbank.xp) - v(rpp)) - (v(xbank.xn) - v(rpn)))/vd
 let l_x = 1 - (v(xbank.xp) - v(xbank.xn))/vd
 let r_x = (v(xbank.xp) - v(xbank.xn))/vd
-let t1_x = -1
-meas tran t1_x when l_x=1e-2 fall=last from=155n to=335n > /dev/null
-let t2_x = -1
-meas tran t2_x when l_x=1e-4 fall=last from=155n to=335n > /dev/null
 let e_x_s = -1
 meas tran e_x_s find e_x at=335n > /dev/null
+let fl_x = 1e9
+meas tran fl_x find l_x at=335n > /dev/null
+let fr_x = 1e9
+meas tran fr_x find r_x at=516n > /dev/null
+let lc_x = l_x - fl_x
+let rc_x = r_x - fr_x
+let t1_x = -1
+meas tran t1_x when lc_x=1e-2 fall=last from=155n to=335n > /dev/null
+let t2_x = -1
+meas tran t2_x when lc_x=1e-4 fall=last from=155n to=335n > /dev/null
 let p1_x = -1
-meas tran p1_x when r_x=1e-2 fall=last from=341n to=516n > /dev/null
+meas tran p1_x when rc_x=1e-2 fall=last from=341n to=516n > /dev/null
 let p2_x = -1
-meas tran p2_x when r_x=1e-4 fall=last from=341n to=516n > /dev/null
-let p_x_s = -1
-meas tran p_x_s find r_x at=516n > /dev/null
-let ok_x = (t1_x gt 0)*(t2_x gt 0)*(p1_x gt 0)*(p2_x gt 0)
-let x = (t2_x - t1_x)/ln(100)
-if x gt tau
-  let tau = x
-end
-let x = abs(e_x_s)
-if x gt err
-  let err = x
-end
-let x = (p2_x - p1_x)/ln(100)
-if x gt ptau
-  let ptau = x
-end
-let x = abs(p_x_s)
-if x gt perr
-  let perr = x
+meas tran p2_x when rc_x=1e-4 fall=last from=341n to=516n > /dev/null
+let ok_x = (t1_x gt 0)*(t2_x gt 0)*(p1_x gt 0)*(p2_x gt 0)*(abs(fl_x) lt 1)*(abs(fr_x) lt 1)
+if ok_x
+  let x = (t2_x - t1_x)/ln(100)
+  if x gt tau
+    let tau = x
+  end
+  let x = abs(e_x_s)
+  if x gt err
+    let err = x
+  end
+  let x = abs(fl_x)
+  if x gt flr
+    let flr = x
+  end
+  let x = (p2_x - p1_x)/ln(100)
+  if x gt ptau
+    let ptau = x
+  end
+  let x = abs(fr_x)
+  if x gt pflr
+    let pflr = x
+  end
 end
 let f = $found + ok_x
 set found = "$&f"
-* cell u1: charge error across it at the sampling instant, left-to-left decay for tau
+* cell u1: charge error across it at the sampling instant; left-to-left error, its floor
+* at the phase's end, and tau from the floor-corrected error
 let e_u1 = 1 - ((v(xbank.up1) - v(rpp)) - (v(xbank.un1) - v(rpn)))/vd
 let l_u1 = 1 - (v(xbank.up1) - v(xbank.un1))/vd
 let r_u1 = (v(xbank.up1) - v(xbank.un1))/vd
-let t1_u1 = -1
-meas tran t1_u1 when l_u1=1e-2 fall=last from=155n to=335n > /dev/null
-let t2_u1 = -1
-meas tran t2_u1 when l_u1=1e-4 fall=last from=155n to=335n > /dev/null
 let e_u1_s = -1
 meas tran e_u1_s find e_u1 at=335n > /dev/null
+let fl_u1 = 1e9
+meas tran fl_u1 find l_u1 at=335n > /dev/null
+let fr_u1 = 1e9
+meas tran fr_u1 find r_u1 at=516n > /dev/null
+let lc_u1 = l_u1 - fl_u1
+let rc_u1 = r_u1 - fr_u1
+let t1_u1 = -1
+meas tran t1_u1 when lc_u1=1e-2 fall=last from=155n to=335n > /dev/null
+let t2_u1 = -1
+meas tran t2_u1 when lc_u1=1e-4 fall=last from=155n to=335n > /dev/null
 let p1_u1 = -1
-meas tran p1_u1 when r_u1=1e-2 fall=last from=341n to=516n > /dev/null
+meas tran p1_u1 when rc_u1=1e-2 fall=last from=341n to=516n > /dev/null
 let p2_u1 = -1
-meas tran p2_u1 when r_u1=1e-4 fall=last from=341n to=516n > /dev/null
-let p_u1_s = -1
-meas tran p_u1_s find r_u1 at=516n > /dev/null
-let ok_u1 = (t1_u1 gt 0)*(t2_u1 gt 0)*(p1_u1 gt 0)*(p2_u1 gt 0)
-let x = (t2_u1 - t1_u1)/ln(100)
-if x gt tau
-  let tau = x
-end
-let x = abs(e_u1_s)
-if x gt err
-  let err = x
-end
-let x = (p2_u1 - p1_u1)/ln(100)
-if x gt ptau
-  let ptau = x
-end
-let x = abs(p_u1_s)
-if x gt perr
-  let perr = x
+meas tran p2_u1 when rc_u1=1e-4 fall=last from=341n to=516n > /dev/null
+let ok_u1 = (t1_u1 gt 0)*(t2_u1 gt 0)*(p1_u1 gt 0)*(p2_u1 gt 0)*(abs(fl_u1) lt 1)*(abs(fr_u1) lt 1)
+if ok_u1
+  let x = (t2_u1 - t1_u1)/ln(100)
+  if x gt tau
+    let tau = x
+  end
+  let x = abs(e_u1_s)
+  if x gt err
+    let err = x
+  end
+  let x = abs(fl_u1)
+  if x gt flr
+    let flr = x
+  end
+  let x = (p2_u1 - p1_u1)/ln(100)
+  if x gt ptau
+    let ptau = x
+  end
+  let x = abs(fr_u1)
+  if x gt pflr
+    let pflr = x
+  end
 end
 let f = $found + ok_u1
 set found = "$&f"
-* cell u16: charge error across it at the sampling instant, left-to-left decay for tau
+* cell u16: charge error across it at the sampling instant; left-to-left error, its floor
+* at the phase's end, and tau from the floor-corrected error
 let e_u16 = 1 - ((v(xbank.up16) - v(rpp)) - (v(xbank.un16) - v(rpn)))/vd
 let l_u16 = 1 - (v(xbank.up16) - v(xbank.un16))/vd
 let r_u16 = (v(xbank.up16) - v(xbank.un16))/vd
-let t1_u16 = -1
-meas tran t1_u16 when l_u16=1e-2 fall=last from=155n to=335n > /dev/null
-let t2_u16 = -1
-meas tran t2_u16 when l_u16=1e-4 fall=last from=155n to=335n > /dev/null
 let e_u16_s = -1
 meas tran e_u16_s find e_u16 at=335n > /dev/null
+let fl_u16 = 1e9
+meas tran fl_u16 find l_u16 at=335n > /dev/null
+let fr_u16 = 1e9
+meas tran fr_u16 find r_u16 at=516n > /dev/null
+let lc_u16 = l_u16 - fl_u16
+let rc_u16 = r_u16 - fr_u16
+let t1_u16 = -1
+meas tran t1_u16 when lc_u16=1e-2 fall=last from=155n to=335n > /dev/null
+let t2_u16 = -1
+meas tran t2_u16 when lc_u16=1e-4 fall=last from=155n to=335n > /dev/null
 let p1_u16 = -1
-meas tran p1_u16 when r_u16=1e-2 fall=last from=341n to=516n > /dev/null
+meas tran p1_u16 when rc_u16=1e-2 fall=last from=341n to=516n > /dev/null
 let p2_u16 = -1
-meas tran p2_u16 when r_u16=1e-4 fall=last from=341n to=516n > /dev/null
-let p_u16_s = -1
-meas tran p_u16_s find r_u16 at=516n > /dev/null
-let ok_u16 = (t1_u16 gt 0)*(t2_u16 gt 0)*(p1_u16 gt 0)*(p2_u16 gt 0)
-let x = (t2_u16 - t1_u16)/ln(100)
-if x gt tau
-  let tau = x
-end
-let x = abs(e_u16_s)
-if x gt err
-  let err = x
-end
-let x = (p2_u16 - p1_u16)/ln(100)
-if x gt ptau
-  let ptau = x
-end
-let x = abs(p_u16_s)
-if x gt perr
-  let perr = x
+meas tran p2_u16 when rc_u16=1e-4 fall=last from=341n to=516n > /dev/null
+let ok_u16 = (t1_u16 gt 0)*(t2_u16 gt 0)*(p1_u16 gt 0)*(p2_u16 gt 0)*(abs(fl_u16) lt 1)*(abs(fr_u16) lt 1)
+if ok_u16
+  let x = (t2_u16 - t1_u16)/ln(100)
+  if x gt tau
+    let tau = x
+  end
+  let x = abs(e_u16_s)
+  if x gt err
+    let err = x
+  end
+  let x = abs(fl_u16)
+  if x gt flr
+    let flr = x
+  end
+  let x = (p2_u16 - p1_u16)/ln(100)
+  if x gt ptau
+    let ptau = x
+  end
+  let x = abs(fr_u16)
+  if x gt pflr
+    let pflr = x
+  end
 end
 let f = $found + ok_u16
 set found = "$&f"
 let tau_ns = tau*1e9
 let taus = 180n/tau
 let err_ppm = err*1e6
+let flr_ppm = flr*1e6
 let ptau_ns = ptau*1e9
 let ptaus = 175n/ptau
-let perr_ppm = perr*1e6
+let pflr_ppm = pflr*1e6
 if $found = 4
   echo "settle_tau_b_ns = $&tau_ns"
   echo "settle_taus_b = $&taus"
   echo "settle_error_b_ppm = $&err_ppm"
+  echo "settle_floor_b_ppm = $&flr_ppm"
   echo "p2a_tau_b_ns = $&ptau_ns"
   echo "p2a_taus_b = $&ptaus"
-  echo "p2a_error_b_ppm = $&perr_ppm"
+  echo "p2a_floor_b_ppm = $&pflr_ppm"
 end
 * switch units: at mid-rail, and the worst over 0.3-1.3 V (inputs, VCM, reference levels)
 let rtg = 0.01/abs(i(vtgb)[0])

@@ -27,7 +27,12 @@ xlat VDD VSS CMPP CMPN RSTB BS DB srlatch
 xref VDD VSS P1D BS DP DPB DN DNB refsel
 
 * WIRE LOAD ESTIMATES
-* Phase lines run across both integrators.
+xwire VSS P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB VCM ibads_wires
+.ends ibads
+
+* Top-level routes from clockgen, refsel and vcmgen to both integrators, outside the drawn
+* cells; the clockgen bench loads the generator with them too.
+.subckt ibads_wires VSS P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB VCM
 cwp1 P1 VSS 40f
 cwp1b P1B VSS 40f
 cwp1e P1E VSS 30f
@@ -41,4 +46,4 @@ cwdpb DPB VSS 20f
 cwdn DN VSS 20f
 cwdnb DNB VSS 20f
 cwvcm VCM VSS 50f
-.ends ibads
+.ends ibads_wires

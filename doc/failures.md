@@ -47,6 +47,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   (0.9 ns) over VCM 0.75-0.95 V.
 - **First compact decoder gave 556 decode errors.** Internal stack nodes of different gates
   shared names and were shorted. Fix: one node numbering per schematic.
+- **The settle bench found no figure at ff_hot with 1.2 V inputs, and flattered ss_cold.** It
+  began in P2A with the left plates at 0.216 V, where leakage alone left them, so the first P1
+  lifted the floating right plates to 1.918 V at ff_hot; the P2 pfet then leaked 0.2-0.6 uA and a
+  static floor of 2e-4 kept every cell from the 1e-4 crossing. At ss_cold the same start read
+  39.0 tau at 0.8 V. Fix: the left plates start at the input common mode (`.ic` on the shorted
+  pair, as the running loop leaves them), tau comes from the floor-corrected error's 1e-2 and
+  1e-4 crossings, and the floor is printed apart: 25.5 tau at ss_cold and 0.8 V, and ff_hot at
+  1.2 V reads 75.9 tau over a 1.9 ppm floor (`make settle-sweep`, schematic).
 
 ## Comparator, latch, clock generator, reference selector, power-on reset
 
@@ -58,6 +66,22 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   chains. Fix: long-channel chains (L = 0.9-3 um), tuned per chain.
 - **The comparator decided -1 mV as positive at tt.** Its outputs were loaded unequally by latch
   gates of 0.84 and 1.26 um. Fix: equal gates on SB and RB.
+- **Gap g1 of 0.13 ns at tt with the drawn load.** The clockgen bench loaded P1E with 50 fF, P2
+  with 100 fF and DP..DNB with 50 fF; the extracted first integrator, int2, the comparator and the
+  top-level wires present 198, 293 and 149-160 fF (tt, charge per edge). refsel's NAND drove
+  DPB itself, and each complement line (P1EB, P2B, DPB) was driven from its loaded true line, so
+  it waited for that line's whole edge: the DAC gates were off 0.13 ns before P2A came on, and
+  the floating short opened 0.24 ns before the first input gate (`clockgen`, tt, extracted int1).
+  Fix: every output pair driven from one small stage apart, each line's off edge by its strong
+  device and its on edge by its weak one, sized for the measured load; refsel's NAND kept small
+  and buffered: g1 1.44 ns, short lead 1.56 ns at tt for 0.6 uW more.
+- **A clockgen gap read 5 ns while its own parts read 1.5 ns.** The max and min of the crossing
+  times put a missing measure at -1e9 s; at that magnitude a double keeps only about 1e-7 s, so
+  (a + b + |a - b|) / 2 lost the nanoseconds. Fix: a missing measure is -1 s.
+- **The clockgen bench gave no figures once the loop ran.** Only one of DP and DN turns off in a
+  period, and the sign-off rejects a run with any failed measure. Fix: the latched decision
+  chooses which pair is measured.
+
 - **Power-on reset released 7.5-24.7 us after the ramp, and ss_cold aborted at L = 20 um.** The
   saturated pfet_01v8 charging current spread 3x over corners, and at L = 20 um the ss model
   check reports a negative Pclm. Fix: an lvt stack of 10 um devices and a detector that trips near
