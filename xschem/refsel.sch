@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 320 510 0 1 {name=l21 lab=XP}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l22 lab=D}
 C {devices/lab_pin.sym} 320 450 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 320 480 0 1 {name=l24 lab=VDD}
-T {NAND: about 20 fF of gates} 360 60 0 0 0.15 0.15 {}
+T {NAND: about 15 fF of gates} 360 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l25 lab=YP}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l26 lab=XP}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 920 510 0 1 {name=l61 lab=XN}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l62 lab=DI}
 C {devices/lab_pin.sym} 920 450 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 920 480 0 1 {name=l64 lab=VDD}
-T {NAND: about 20 fF of gates} 960 60 0 0 0.15 0.15 {}
+T {NAND: about 15 fF of gates} 960 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l65 lab=YN}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l66 lab=XN}
