@@ -23,7 +23,7 @@ XLP0 OUTP 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 XLQ0 OUTP 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
 XLN0 OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 XLM0 OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
-* P2 network (integrating), per side: Cf1 4.0 pF (5 x 0.8), right plates 1.54 pF (2 x 0.775), wiring 0.30 pF (beta 0.68)
+* P2 network (integrating), per side: Cf1 4.0 pF (5 x 0.8), right plates 1.54 pF (2 x 0.775), wiring 0.25 pF (beta 0.69)
 * left plates at VCM through the P2A switch (500 ohm); output loaded by its own wiring.
 .subckt p2net VDD VCM STEP TOP TON
 Elp LPX VCM STEP 0 0.5
@@ -45,11 +45,12 @@ XS0 SP LP sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
 XS1 SP LP sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
 XT0 SN LN sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
 XT1 SN LN sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
-* wiring estimates
-Cwp SP 0 0.30p
-Cwn SN 0 0.30p
-Cop TOP 0 20f
-Con TON 0 20f
+* wiring from int1's extraction (make wiring): summing node outside Cf1 and right plates
+* 250 fF, output 96 fF
+Cwp SP 0 0.25p
+Cwn SN 0 0.25p
+Cop TOP 0 96f
+Con TON 0 96f
 * DC path of the summing nodes (stands in for the common-mode refresh)
 Rbp SP VCM 1G
 Rbn SN VCM 1G

@@ -1,5 +1,7 @@
 int1 ratio: input-to-reference gain ratio b1 / a1 = Cs_A / Cr1, range A, from four integration steps
 .include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+.include $ROOT/spice/ibads.spice
 * Phases from clockgen (CLK through 50 ohm, 1 ns edges), D through refsel, reset through 1 kohm.
 * Each clock n adds b1 s(n) Vs - a1 d(n) Vr + e to x1 = X1P - X1N, with s = +-1 the input sign,
 * d = +-1 the decision (Q high for +1), Vs = Vr = 0.8 V differential and e the clock's own
@@ -65,21 +67,11 @@ Xint1 VDD VSS INP INN REFP REFN VCM P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DN
 + X1P X1N int1
 
 * LOADS
-* int2's sampling capacitor, 0.2 pF per side; phase lines as the top level's wire estimates
-XL2P X1P VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-XL2N X1N VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
-Cwp1 P1 0 40f
-Cwp1b P1B 0 40f
-Cwp1e P1E 0 30f
-Cwp1eb P1EB 0 30f
-Cwp2a P2A 0 40f
-Cwp2ab P2AB 0 40f
-Cwp2 P2 0 30f
-Cwp2b P2B 0 30f
-Cwdp DP 0 20f
-Cwdpb DPB 0 20f
-Cwdn DN 0 20f
-Cwdnb DNB 0 20f
+* The next stage is int2 itself, held in reset so its state cannot move; the phase lines,
+* DAC lines and VCM carry the top level's wire estimates.
+Xint2 VDD VSS X1P X1N REFP REFN VCM P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB VDD VSS
++ X2P X2N int2
+Xwire VSS P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB VCM ibads_wires
 
 .save v(X1P) v(X1N) v(P2)
 

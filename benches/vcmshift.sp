@@ -6,6 +6,7 @@ vcmshift: VCM under the integrators' switched load at input common modes of 0.6 
 
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
+.include $ROOT/spice/ibads.spice
 
 .param period = 390.625n
 .param cmin = 0.6
@@ -52,17 +53,10 @@ Xint1 VDD VSS INP INN REFP REFN VCM P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DN
 Xint2 VDD VSS X1P X1N REFP REFN VCM P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB RST RSTB
 + X2P X2N int2
 
-* LOAD ESTIMATES
-* Phase lines and VCM as in the top level; comparator input on int2's outputs.
-Cwp1 P1 0 40f
-Cwp1b P1B 0 40f
-Cwp1e P1E 0 30f
-Cwp1eb P1EB 0 30f
-Cwp2a P2A 0 40f
-Cwp2ab P2AB 0 40f
-Cwp2 P2 0 30f
-Cwp2b P2B 0 30f
-Cwvcm VCM 0 50f
+* LOADS
+* The top level's wire estimates on the phase lines, DAC lines and VCM; comparator input on
+* int2's outputs.
+Xwire VSS P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB VCM ibads_wires
 Cx2p X2P 0 20f
 Cx2n X2N 0 20f
 
