@@ -52,15 +52,15 @@ Xcmp VDD VSS INP INN P1 OUTP OUTN comparator
 Xlat VDD VSS OUTP OUTN RSTB Q QB srlatch
 
 * LOADS
-* clock lines as in the comparator bench; Q carries refsel's input and the BS pad
-Cp1 P1 0 280f
-Cp1b P1B 0 300f
-Cp2a P2A 0 300f
-Cp2ab P2AB 0 300f
-Cp2 P2 0 100f
-Cp2b P2B 0 100f
-Cp1e P1E 0 50f
-Cp1eb P1EB 0 50f
+* phase lines as in the comparator bench; Q carries refsel's input and the BS pad
+Cp1 P1 0 229f
+Cp1b P1B 0 219f
+Cp2a P2A 0 84f
+Cp2ab P2AB 0 86f
+Cp2 P2 0 180f
+Cp2b P2B 0 189f
+Cp1e P1E 0 106f
+Cp1eb P1EB 0 112f
 Cp1d P1D 0 50f
 Cp1db P1DB 0 50f
 Cq Q 0 35f
