@@ -1,6 +1,5 @@
 int1 ratio: input-to-reference gain ratio b1 / a1 = Cs_A / Cr1, range A, from four integration steps
 .include $ROOT/spice/int1.spice
-.include $ROOT/spice/int2.spice
 .include $ROOT/spice/ibads.spice
 * Phases from clockgen (CLK through 50 ohm, 1 ns edges), D through refsel, reset through 1 kohm.
 * Each clock n adds b1 s(n) Vs - a1 d(n) Vr + e to x1 = X1P - X1N, with s = +-1 the input sign,
@@ -67,10 +66,16 @@ Xint1 VDD VSS INP INN REFP REFN VCM P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DN
 + X1P X1N int1
 
 * LOADS
-* The next stage is int2 itself, held in reset so its state cannot move; the phase lines,
-* DAC lines and VCM carry the top level's wire estimates.
-Xint2 VDD VSS X1P X1N REFP REFN VCM P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB VDD VSS
-+ X2P X2N int2
+* int2's sampling path: its P1 gates (a tg's lvt pair) and Cs2, 0.2 pF a side, whose right plates
+* the floating short joins, so X1 sees Cs2 in P1 only. The phase lines, DAC lines and VCM carry
+* the top level's wire estimates.
+XS2PN X1P P1 L2P VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2PP X1P P1B L2P VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2NN X1N P1 L2N VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2NP X1N P1B L2N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC2P L2P R2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XC2N L2N R2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+R2 R2 VCM 1G
 Xwire VSS P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB VCM ibads_wires
 
 .save v(X1P) v(X1N) v(P2)

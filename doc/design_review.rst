@@ -227,3 +227,87 @@ the new shorts, the DC path of every floating node, start-up and range B hold.
      - The measured gaps at ff_hot (g1 1.28 ns, g2 1.20 ns) keep the phases apart.
      - ``clockgen`` bench now holds refsel and counts DP in g1: row ``clock_gap_g1`` 1.09 ns at
        ff_hot (1.28 ns without DP), ``clock_gap_g2`` 1.20 ns.
+
+Drawn first integrator
+----------------------
+
+The drawn first integrator, its extraction, the benches around it and the open start-up items
+were read, and short runs were made on copies of the benches. Figures are from ``signoff sim``
+on the extracted first integrator unless a row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - G1. ``clockgen.sp`` loaded P1E with 50 fF, P2 with 100 fF and DP..DNB with 50 fF, where
+       int1 presents 160, 250 and 126-144 fF. With the extracted int1 as load, g1 read 0.13 /
+       0.10 / 0.16 ns (tt / ss_cold / ff_hot) and the floating short opened 0.14 ns before the
+       first input gate at ff_hot.
+     - high
+     - The clockgen bench loads clockgen and refsel with the extracted int1, int2, the
+       comparator, the trim decoder and the top level's wire estimates, with the loop running.
+       Output stages sized for that load, each line switched off by its strong device; P1's
+       pull-up stays strong, since its rise clocks the comparator.
+     - ``clockgen`` at every corner with the redrawn int1: g1 1.34 ns, g2 1.30 ns, short lead
+       1.52 ns (worst, ff_hot), P2 width 185.0 ns (ss_cold). ``comparator_offset`` and
+       ``comparator`` rows met at every corner.
+   * - G2. int1 was 282.7 x 288.0 um with its switches in two columns at the edges: SUM and X1
+       carried 267-273 and 305-308 fF of wiring outside Cf1, P and N tracks ran side by side
+       (SUMP-SUMN 68 fF, RPP-RPN 46 fF, X1P-X1N 48 fF), and ``int1_offset`` read 0.99 % FS at
+       ss_cold.
+     - high
+     - Redrawn at 176.9 x 237.0 um: each side's Cf1 one block, a point-symmetric core of Cs_A,
+       Cr1 and Cs_X between them, switch blocks where their nets leave the array, shields
+       between P and N tracks. The ``int1_ratio`` bench now loads X1 with int2's sampling gates and
+       Cs2, which meet it only in P1, instead of a capacitor held through the transfer phase.
+     - ``make wiring``: SUM 80 fF and X1 95-98 fF outside Cf1, pairs 1.9 / 9.9 / 3.6 fF.
+       ``int1_offset`` -0.016 / 0.177 / -0.062 % FS (tt / ss_cold / ff_hot): met. With the old
+       capacitor load the redrawn cell read 0.343 % at ss_cold, and -0.03 % with twice the
+       clock period (``doc/failures.md``).
+   * - G3. The phase lines switched 1.35 pF of wiring per period against 0.14 pF of gates;
+       clockgen and refsel drew 16.8 uW at tt with the extracted int1, and 140 fF of phase
+       wiring lay beside right-plate, summing, output or reference tracks.
+     - high
+     - Phase lines kept in their switch blocks and bands, between supply or VCM lines.
+     - ``make wiring``: 0.53 pF on the twelve phase lines, 31 fF beside those tracks.
+       ``clock_power`` 14.2 uW at tt. Power row: see the results in the README.
+   * - G4. Cs_X's nine array units had their centroid 2.5 um off the others', and its three
+       1 x 1 um units sat 70 um away at the ends of the trim row.
+     - medium
+     - Each half of the core point-symmetric; Cs_X's small units in the centre sites of its
+       half.
+     - ``ratio`` bench prints Cs_B / Cs_A at code 16 against 2 with each sample's mismatch, row
+       ``csb_csa_untrimmed`` (reported) beside the trim rows. At tt on 8 samples: +0.28 to
+       +0.33 % before trim, trimmed +0.009 to +0.052 %, step 0.281-0.284 %, reach 4.01-4.03 %.
+   * - G5. From a summing node held at VDD, the reset gates drag VCM up and vcmgen's N cascode
+       bias starves: VCM came back only 22-24 us after the ramp at ss_cold, and ``make
+       startup-checks`` from VDD read 326.9 mV and 19.9 us.
+     - high
+     - A long lvt pfet from VCM to NCAS, gate on PCAS, body at VCM in its own well, which
+       conducts only while the P side starves (11 pA at tt running).
+     - New ``vcmgen_preset`` bench, row ``vcmgen_recovery`` (<= 12 us, both presets, every
+       corner): 8.04 us from VDD, 11.06 us from 0 V at ss_cold. ``make startup-checks``
+       (ss_cold, +0.4 V): from VDD 6.0 mV and 5.8 us, from 0 V 17.9 mV and 11.7 us; hold run at
+       ff_hot 9.8 mV. VCM while running moved by 0.1 mV at most.
+   * - G6. The power-on reset timed its release from a supply level: 2.04 us (ff_hot) to
+       5.44 us (ss_cold), and on a 40 us ramp at tt it released 6.6 us before the ramp ended.
+     - medium
+     - Release timed from the end of the ramp (a MIM from VDD into a diode, mirrored onto the
+       timing node), with a supply-level detector for slow ramps. No resistor of the kit.
+     - ``por_release`` 2.39-4.32 us over the corners and the four crossings; ``por_slow_ramp``
+       (1 ms ramp) releases at 1.03-1.47 V, at least the 1.0 V where logic is defined. On
+       ramps near 100 us the reset releases before the ramp ends (listed in
+       ``signoff/pending``).
+   * - G7. The settle bench started in P2A with the left plates at 0.216 V, a state the loop
+       never has; at ff_hot and 1.2 V a static floor of 2e-4 hid the crossing, and at ss_cold
+       it read 39.0 tau where the real start gives 25.5.
+     - medium
+     - Left plates start at the input common mode (``.ic``), tau from the 1e-2 and 1e-4
+       crossings of the floor-corrected error, floor printed apart.
+     - ``range_b_settling`` 25.5 tau at ss_cold and 0.8 V (schematic); ``make settle-sweep``:
+       all nine cases measured, least 24.3 tau (ss_cold, 1.2 V), floor at most 1.85 ppm in
+       range B (own row ``range_b_floor``).

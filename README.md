@@ -101,76 +101,100 @@ input common modes of 0.6 and 1.2 V, which stays listed in `signoff/pending`.
 Figures below come from the sign-off run of `.ci/run` on a clean clone of this revision's
 layout and circuits, at tt (1.8 V, 27 C, input common mode 0.9 V), ss_cold (1.62 V, -40 C,
 1.2 V) and ff_hot (1.98 V, 125 C, 0.6 V). The first integrator, amp1 included, is drawn: every
-bench that holds it simulates its capacitance-only extraction. The rest of the circuit is
-simulated from the schematics, with junction areas and estimated wire loads. Model figures
-come from the Python model with its block parameters simulated at the same corner; its noise is
-an estimate. Every locked row is met. Two of the project's own rows are missed (int1_offset and
-por_release below) and stand in `signoff/pending` with the recorded runs still owed, so the
-sign-off verdict is SIGNOFF OPEN, not PASS. The datasheet is `doc/datasheet.md`.
+bench that holds it simulates its capacitance-only extraction, and the clock generator's bench
+simulates it as the generator's load. The rest of the circuit is simulated from the schematics,
+with junction areas and estimated wire loads. Model figures come from the Python model with its
+block parameters simulated at the same corner; its noise is an estimate. Every locked row and
+every own row of `signoff/ibads.toml` is met, and both configurations end in SIGNOFF PASS. Both
+stretch rows are missed. `signoff/pending` still lists the recorded runs owed and the crossing
+case below, which CI does not run, so IBADS is not released. The datasheet is
+`doc/datasheet.md`.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
-| mean_typical | -2 to 2 % FS | -0.78 | tt, +0.4 V | modulator, int1 extracted |
-| mean_corners | -2 to 2 % FS | -0.78 | tt, +0.4 V (one 256-clock step; -0.78 to 0.78 over all six runs) | modulator, int1 extracted |
-| model_agreement | -2 to 2 % FS | 1.56 | tt, +0.4 V (two 0.78 % window steps) | modulator: model and int1 extracted |
-| amp1_dm_gain | >= 40 dB | 48.7 | ff_hot (59.0 tt, 57.7 ss_cold) | amp1, extracted |
+| mean_typical | -2 to 2 % FS | -0.78 | tt, -0.4 V | modulator, int1 extracted |
+| mean_corners | -2 to 2 % FS | -0.78 | tt, -0.4 V (one 256-clock step; 0 in the other five runs) | modulator, int1 extracted |
+| model_agreement | -2 to 2 % FS | 1.56 | tt, -0.4 V (two 0.78 % window steps) | modulator: model and int1 extracted |
+| amp1_dm_gain | >= 40 dB | 48.7 | ff_hot (59.0 tt) | amp1, extracted |
 | amp1_cm_gain | <= 0 dB | -12.7 | ff_hot | amp1, extracted |
-| int1_cm_pm | >= 45 deg | 89.7 | ss_cold, worse of P1 and P2 | loop1, amp1 extracted |
-| int1_dm_pm | >= 45 deg | 85.4 | ff_hot, worse of P1 and P2 | loop1, amp1 extracted |
+| int1_cm_pm | >= 45 deg | 90.5 | ss_cold, worse of P1 and P2 | loop1, amp1 extracted, int1 wiring from its extraction |
+| int1_dm_pm | >= 45 deg | 85.8 | ff_hot, worse of P1 and P2 | loop1, as above |
 | int2_cm_pm | >= 45 deg | 83.1 | ff_hot | loop2, schematic |
 | int2_dm_pm | >= 45 deg | 88.7 | ss_cold | loop2, schematic |
-| startup_cm | <= 100 mV | 14.8 | ff_hot, +0.4 V | modulator, int1 extracted |
-| startup_toggle | <= 20 us | 5.8 | ss_cold, -0.4 V (0 at tt and ff_hot) | modulator, int1 extracted |
-| power | <= 80 uW | 68.3 | tt, -0.4 V | modulator, int1 extracted |
-| power_stretch (stretch) | <= 40 uW | 68.3 | tt | modulator: missed |
-| sndr | >= 70 dB | 74.8 | ff_hot (77.0 tt, 78.6 ss_cold) | model, blocks at each corner |
-| sndr_stretch (stretch) | >= 76 dB | 74.8 | ff_hot: missed | model |
-| gain_ratio_trimmed | -0.2 to 0.2 % | -0.152 | ss_cold, 8 samples a corner | ratio, int1 extracted |
-| gain_ratio_untrimmed (reported) | | -0.42 to 0.77 | every corner, code 16 | ratio, int1 extracted |
-| trim_step | <= 0.3 % | 0.286 | tt, 8 samples | ratio, int1 extracted |
-| trim_range | >= 3.5 % | 4.03 | tt, 8 samples | ratio, int1 extracted |
+| startup_cm | <= 100 mV | 11.5 | ss_cold, +0.4 V | modulator, int1 extracted |
+| startup_toggle | <= 20 us | 0 | every run | modulator, int1 extracted |
+| power | <= 80 uW | 65.7 | tt, -0.4 V (65.0 at +0.4 V) | modulator, int1 extracted |
+| power_stretch (stretch) | <= 40 uW | 65.7 | tt: missed | modulator, int1 extracted |
+| sndr | >= 70 dB | 75.7 | ff_hot (77.0 tt, 78.4 ss_cold), one noise seed | model, blocks at each corner |
+| sndr_stretch (stretch) | >= 76 dB | 75.7 | ff_hot: missed | model |
+| gain_ratio_trimmed | -0.2 to 0.2 % | 0.052 | tt, 8 samples a corner (-0.051 to 0.052 over all) | ratio, int1 extracted |
+| gain_ratio_untrimmed (reported) | | -0.27 to 0.90 | every corner, code 16 | ratio, int1 extracted |
+| csb_csa_untrimmed (own, reported) | | -0.27 to 0.89 | every corner, code 16 | ratio, int1 extracted |
+| trim_step | <= 0.3 % | 0.284 | tt, 8 samples | ratio, int1 extracted |
+| trim_range | >= 3.5 % | 4.01 | tt, 8 samples | ratio, int1 extracted |
 | decimator_bench, decimator_reset | 0 | 0, 0 | 260 words, 6817 output bits read | decimator, RTL in Icarus |
 | decimator_route, setup and hold slack | 0, >= 0 ns | 0, 306.3 ns, 0.224 ns | slow and fast corners, 5 % derate | flow, OpenROAD on sky130hd |
-| mean_corrected (own) | -1 to 1 % FS | -0.29 | ff_hot, +0.4 V (-0.29 to 0.20 over all six runs) | modulator, int1 extracted |
-| vcm_shift (own) | +-10 mV | 0.11 | ss_cold | vcmshift, int1 extracted |
-| int1_offset (own) | +-0.3 % FS | 0.99 | ss_cold: missed, pending (-0.22 ff_hot, -0.10 tt) | int1_ratio, int1 extracted |
+| mean_corrected (own) | -1 to 1 % FS | 0.157 | ss_cold, -0.4 V (-0.12 to 0.16 over all six runs) | modulator, int1 extracted |
+| vcm_shift (own) | +-10 mV | 0.07 | ff_hot | vcmshift, int1 extracted |
+| int1_offset (own) | +-0.3 % FS | 0.178 | ss_cold (-0.07 ff_hot) | int1_ratio, int1 extracted |
 | amp1_gain_margin (own) | >= 46 dB | 48.7 | ff_hot | amp1, extracted |
 | amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, extracted |
 | amp1_current (own) | <= 25 uA | 16.8 | tt | amp1, extracted |
-| amp1_settling (own) | >= 5 tau | 7.3 | ss_cold | amp1, extracted |
-| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | -0.12 | tt | amp1_vos, extracted |
-| amp1_offset_sigma (own, reported) | | 2.00 mV | tt, 200 samples | amp1_vos, extracted |
-| comparator_offset_sigma (own) | <= 10 mV | 5.1 | tt, 8 samples | comparator_offset, schematic |
+| amp1_settling (own) | >= 5 tau | 7.1 | ss_cold | amp1, extracted |
+| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | -0.18 | tt | amp1_vos, extracted |
+| amp1_offset_sigma (own, reported) | | 2.03 mV | tt, 200 samples | amp1_vos, extracted |
+| comparator_offset_sigma (own) | <= 10 mV | 4.3 | tt, 8 samples | comparator_offset, schematic |
 | comparator_hysteresis (own) | +-10 mV | 4.1 | tt, 8 samples | comparator_offset, schematic |
-| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.129 to 0.080 | tt, 8 samples | int1_ratio, int1 extracted |
+| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.085 to 0.026 | tt, 8 samples | int1_ratio, int1 extracted |
 | amp2 rows (own) | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | amp2, schematic |
-| range_b_settling (own) | >= 10 tau | 39.0 | ss_cold, 0.8 V common mode | settle, schematic |
+| range_b_settling (own) | >= 10 tau | 25.5 | ss_cold, 0.8 V common mode | settle, schematic |
+| range_b_floor (own) | <= 100 ppm | 1.85 | ff_hot, 1.2 V common mode | settle, schematic |
 | trim_decode, comparator_sign (own) | 0 errors | 0 | every corner | trimdec, comparator |
-| clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.09, 1.20 | ff_hot (g1 counts the DAC gates) | clockgen, schematic |
-| por_release (own) | 2 to 5 us | 5.44 | ss_cold: missed, pending | por, schematic |
+| clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.34, 1.30 | ff_hot (g1 counts the DAC gates) | clockgen, loaded by int1 extracted and int2 |
+| clock_short_lead (own) | >= 1 ns | 1.52 | ff_hot | clockgen, as above |
+| clock_p2_width (own) | >= 175 ns | 185.0 | ss_cold | clockgen, as above |
+| clock_power (own, reported) | | 14.2 uW | tt | clockgen, as above |
+| por_release (own) | 2 to 5 us | 2.41 to 4.32 | ff_hot to ss_cold | por, schematic, loaded by the reset gates |
+| por_slow_ramp (own) | >= 1.0 V | 1.04 | ff_hot (1.47 ss_cold) | por, schematic |
 | vcmgen_startup (own) | >= 0.6 V | 0.763 | ss_cold (0.930 tt, 1.124 ff_hot) | vcmgen_start, schematic |
+| vcmgen_recovery (own) | <= 12 us | 11.1 | ss_cold, from 0 V (8.0 from VDD) | vcmgen_preset, schematic |
 
-The extracted wiring raised the power at tt from 50.5 uW (schematic first integrator, same
-bench) to 66.5-68.5 uW, the clock and switch lines of the drawn cell being switched every period.
-The own rows mean_near_full_scale and mean_range_b moved to `make modulator-sweep`; on the
-schematic first integrator they read 0.16 % FS (ff_hot, -0.72 V) and 0 % FS (range B at ss_cold
-with 1.2 V inputs), and with the extracted one, in the clean-clone run above, range B
-read 0.78 % FS.
+The redrawn first integrator brought the power at tt from 68.3 uW (first drawing) to 65.0-65.7
+uW, with the clock generator's output stages sized for the drawn load; the first drawing's
+wiring had raised it from 50.5 uW on the schematic. The own rows mean_near_full_scale and
+mean_range_b are in `make modulator-sweep`, not run on this revision.
 
 The first integrator is drawn whole in Magic (`layout/int1.tcl`, amp1 from `layout/amp1.tcl`):
-282.7 x 288.0 um. The Cs_A, Cr1, Cs_X and Cf1 units of both sides share one common-centroid
-array of 4.86 um MIM units with a ring of dummies, the 1 x 1 um trim units sit in a row below it
-with their select and hold gates, the switches in a column on each side, amp1 above the array.
-amp1 alone is 35.6 x 48.4 um with interdigitated input pairs. DRC (KLayout deck and Magic) and
-LVS are clean in `signoff run signoff/int1.toml`, whose rows give, on the extracted netlist, amp1
-48.7 dB of gain at ff_hot and b1 / a1 within 0.031 % of 1 at every corner. Its capacitance-only
-extraction replaces the schematic of int1 in every bench of `signoff/ibads.toml`. The project
-makes that netlist itself (`layout/int1_extract.tcl`, flat, as signoff's), and
-`layout/merge_fingers.py` joins the parallel fingers of each drawn device into one instance of
-m fingers with their mean junction area and the kit's mult for mismatch: 280 transistors in
-place of 474, which halves a modulator run with the same time points. Signoff's LVS matches it
-against the schematic, and on `int1_ratio` it gives signoff's own extraction's figures to four
-digits at every corner.
+176.9 x 237.0 um. Each side's Cf1 is one block of 80 units 0.84 um apart on one bottom plate,
+with its top-plate straps over that plate. Between the two blocks a core holds Cs_A, Cr1 and
+Cs_X, side P left of the axis and side N as its point image, each half point-symmetric about its
+centre, so the three share one centroid; Cs_X's three 1 x 1 um units sit in the half's two
+centre sites, and a ring of dummies surrounds the array. The switches sit in short blocks where
+their nets leave the array: reset, transfer and common-mode refresh gates beside amp1 above it,
+input, range and DAC gates between it and the trim row, the floating short under the core
+between the right plates' risers. Metal2 bands above and below the array join the nets. Every
+right-plate and summing line has a supply line beside it, the phase lines run between VDD and
+VCM or VSS, and no P line runs beside an N line without a shield. amp1 alone is 35.6 x 48.4 um
+with interdigitated input pairs.
+
+The wiring from the extraction (`make wiring`, `layout/wiring.py`), against the first drawing:
+
+| net or pair | this layout, fF | first drawing, fF |
+|---|---|---|
+| SUMP / SUMN outside Cf1 | 80.4 / 80.4 | 266.5 / 273.2 |
+| X1P / X1N outside Cf1 | 94.7 / 97.6 | 307.5 / 304.8 |
+| RPP / RPN | 169.5 / 171.1 | 295.6 / 297.0 |
+| SUMP-SUMN, RPP-RPN, X1P-X1N | 1.9, 9.9, 3.6 | 67.7, 46.2, 47.6 |
+| twelve phase lines, sum | 531 | 1348 |
+| phase lines beside right-plate, summing, output or reference tracks | 31 | 140 |
+
+DRC (KLayout deck and Magic) and LVS are clean in `signoff run signoff/int1.toml`, whose rows
+give, on the extracted netlist, amp1's gain and b1 / a1 against 1 at every corner. Its
+capacitance-only extraction replaces the schematic of int1 in every bench of
+`signoff/ibads.toml`. The project makes that netlist itself (`layout/int1_extract.tcl`, flat, as
+signoff's), and `layout/merge_fingers.py` joins the parallel fingers of each drawn device into
+one instance of m fingers with their mean junction area and the kit's mult for mismatch. Signoff's
+LVS matches it against the schematic.
 
 ![first integrator layout](doc/int1_layout.png)
 
@@ -178,34 +202,31 @@ digits at every corner.
 
 ### Recorded sweeps
 
-These runs are longer than CI allows. Each is a make target, and its result is recorded here.
-The three below were made before the first integrator was drawn, on its schematic (amp1
-extracted in the start-up checks, schematic in the crossings).
+These runs are longer than CI allows. Each is a make target, and its result is recorded here,
+on this revision's layout unless an item says otherwise.
 
-- `make crossings` (`sweeps/crossings.toml`, schematic, the project's rows on each block's
-  shortest bench at ss, 1.98 V, -40 C; ff, 1.62 V, 125 C; ss devices with low res and cap; ff
-  devices with high res and cap): every row holds except amp1's gain over its swing at ff,
-  1.62 V, 125 C, 45.0 dB against the own 46 dB margin (52.7 dB small-signal, the locked 40 dB
-  holds). It is listed in `signoff/pending`. amp2 draws 5.71 uA with ff devices and high res and
-  cap, over its 5 uA budget, which is judged at tt only.
-- `make settle-sweep` (both ranges at input common modes 0.6, 0.8 and 1.2 V at every corner):
-  range B settles to at least 33.8 time constants in eight of nine cases (least at ss_cold and
-  1.2 V). At ff_hot with 1.2 V inputs the run fails: the left plate of trim unit 16 never comes
-  within 1e-4 of its final value in the sampling phase, so its measure finds nothing. The case is
-  listed in `signoff/pending`.
+- `make crossings` (`sweeps/crossings.toml`, the project's rows on each block's shortest bench
+  at ss, 1.98 V, -40 C; ff, 1.62 V, 125 C; ss devices with low res and cap; ff devices with high
+  res and cap; amp1 and int1 extracted): run before P1's pull-up was restored. Every row holds
+  except amp1's gain over its swing at ff, 1.62 V, 125 C, 44.9 dB against the own 46 dB margin
+  (the locked 40 dB holds), listed in `signoff/pending` with three attempts, and
+  `comparator_sign` at ss, 1.98 V, -40 C, where the slow P1 edge of that clock generator left
+  the comparator's bench without a figure. The comparator rows were then met at tt, ss_cold and
+  ff_hot with P1's strong pull-up; the crossings were not rerun after it. amp2 draws 5.71 uA
+  with ff devices and high res and cap, over its 5 uA budget, which is judged at tt only.
+- `make settle-sweep` (both ranges at input common modes 0.6, 0.8 and 1.2 V at every corner,
+  schematic bank, left plates started at the input common mode): every case is measured. Range
+  B settles to at least 24.3 time constants (ss_cold, 1.2 V) and range A to at least 36.9; the
+  static floor is at most 1.85 ppm in range B and 19.1 ppm in range A (ff_hot, 1.2 V).
 - `make startup-checks` (ss_cold, +0.4 V, every summing node pulled to 0 V or to VDD through
-  1 kohm until the ramp ends), run with the extracted first integrator after vcmgen got its
-  start-up devices. From 0 V the modulator recovers (startup_cm 22.1 mV, toggle 13.6 us, mean
-  -0.78 % FS, corrected -0.28 %). From VDD it recovers too late: startup_cm reads 326.9 mV,
-  toggle 19.9 us, mean -3.1 % FS (corrected -1.08 %), because vcmgen needs about 23 us at
-  ss_cold to come back from VDD. This case is listed in `signoff/pending`. Before the start-up
-  devices both runs stayed at the rail (-150 and -55 % FS). The hold run in the same target
-  (ff_hot, 1 nA drawn from every summing node) holds: integrator common modes within 10.7 mV,
-  corrected mean -0.28 % FS.
-- `make ratio-samples` (30 mismatch samples at tt, ratio bench): trim step 0.2825 to 0.2864 %,
-  reach 4.021 to 4.043 %, trimmed error -0.099 to +0.130 %, codes 15 and 16.
-- `make ratio-cm-sweep` (both ranges by charge transfer at code 16, input common modes 0.6, 0.8
-  and 1.2 V, every corner), `make modulator-sweep` and `make mean-mismatch` are written and not
+  1 kohm until the ramp ends, extracted first integrator of the first drawing, with the vcmgen
+  pull and the ramp-timed reset): from VDD startup_cm 6.0 mV, toggle 5.8 us, mean 0.00 % FS
+  (corrected -0.28 %); from 0 V 17.9 mV, 11.7 us, -0.78 % FS (-0.28 %). The hold run (ff_hot,
+  1 nA drawn from every summing node) holds: 9.8 mV, corrected -0.28 % FS.
+- `make ratio-samples` (30 mismatch samples at tt, ratio bench, first drawing): trim step 0.2825
+  to 0.2864 %, reach 4.021 to 4.043 %, trimmed error -0.099 to +0.130 %, codes 15 and 16. Not
+  rerun on this layout.
+- `make ratio-cm-sweep`, `make modulator-sweep` and `make mean-mismatch` are written and not
   run on this revision.
 
 ### Planted faults
@@ -249,10 +270,20 @@ the last clean-clone run.
   amplifiers' output common mode, which gives the P cascodes their headroom at ff_hot. Its bias
   has two off states (VCM at VSS cuts the P cascode, VCM at VDD the N cascode). Two start-up
   devices with their gates at VCM, each conducting only in one of those states, pull the cascode
-  bias line; running, they carry 1 pA at tt and 1.1 nA at ff, 125 C, 1.62 V.
-- The power-on reset releases 2.0 us (ff_hot) to 5.4 us (ss_cold) after the supply ramp
-  (`por` bench, schematic). The plan asked for 2 to 5 us; ss_cold is 0.4 us late and stands in
-  `signoff/pending`.
+  bias line. A summing node held at VDD through the reset drags VCM up and starves the N
+  cascode bias, so a long lvt pfet from VCM to NCAS, gate on PCAS and body at VCM in its own
+  well, conducts while the P side starves (11 pA at tt when running). The `vcmgen_preset` bench
+  holds every summing node at a rail through the ramp and times VCM's return.
+- The power-on reset times its release from the end of the supply ramp: a MIM from VDD charges
+  a diode whose current decays as C n Ut / t once the ramp stops, mirrored onto the timing
+  node, so the spreads of its parts largely cancel (2.4 to 4.3 us over the corners and the four
+  crossings, `por` bench, schematic). A level detector that tracks Vtn + |Vtp| holds the reset
+  on slow ramps until VDD passes 1.03 to 1.47 V. Ramps near 100 us can release before they end;
+  this is listed in `signoff/pending`.
+- The clock generator switches each phase line off through a strong device and on through a
+  weak one, which keeps the gaps with the drawn load. P1 is the exception: its rise clocks the
+  comparator, which decided wrongly within a few millivolts of its threshold at ss_cold on a
+  slow edge.
 
 ## Running it
 
@@ -277,10 +308,9 @@ make datasheet-plots            # doc/*.png from the last sign-off run in build/
 CI carries the six modulator runs of the locked rows; each takes 18 to 21 minutes of one core
 with the joined extraction and KLU. The `model` bench adds about 40 s a corner, the `ratio`
 bench about 1 s a sample and the decimator's flow 3.4 core-minutes. The last clean-clone run of
-`.ci/run` ended in SIGNOFF OPEN for `ibads.toml` (only rows listed in `signoff/pending` fail,
-and the three planted faults are caught) and SIGNOFF PASS for `int1.toml`, and took
-17.0 minutes and 119.7 core-minutes, within the 30 minutes and 200 core-minutes that CI is
-allowed.
+`.ci/run` ended in SIGNOFF PASS for `ibads.toml` (the three planted faults caught) and SIGNOFF
+PASS for `int1.toml` (the layout fault caught), and took 17.2 minutes and 127.8 core-minutes,
+within the 30 minutes and 200 core-minutes that CI is allowed.
 
 ## Files
 

@@ -33,11 +33,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   keeps 0.08 V against a Vdsat of 0.09-0.13 V, and its gds rises from 2 uS to 41-59 uS. Three
   changes were run on the schematic amp1 bench at tt, ss_cold, ff_hot and both crossings: the
   cascode bias diodes twice as wide (45.1 dB), the cascodes 1.5 times as wide (45.6 dB), and the
-  cascodes 1.5 times with the degeneration 1.47 times as wide (47.2 dB). The last meets the
-  46 dB margin but costs 7 uA at tt (23.9 uA against the 25 uA row, about 13 uW of the 80 uW
-  power row) and brings the common-mode gain to -10.0 dB at slow, cold and 1.98 V. Not taken;
-  the case stays in `signoff/pending`. The locked 40 dB row holds, and the small-signal gain
-  there is 52.7 dB.
+  cascodes 1.5 times with the degeneration 1.2 times as wide (46.6 dB, 20.0 uA at tt against
+  16.8, common-mode gain -11.3 dB or better, 8.7 tau at ss_cold). The last meets the 46 dB
+  margin but needs amp1 redrawn with cascode rows half as long again, and costs about 6 uW;
+  it is not drawn yet, and the case stays in `signoff/pending`. With the degeneration 1.47
+  times as wide as well it reads 47.2 dB at 23.9 uA. The locked 40 dB row holds, and the
+  small-signal gain there is 52.7 dB. After the redraw of int1 (amp1 extracted, output wiring
+  96 fF) `make crossings` reads 44.9 dB there.
 
 ## Switches, capacitor bank and trim decoder
 
@@ -322,9 +324,23 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   holding its net, including the other side's block that borrows it for a P2A short, so it ran
   across the axis onto the other side's line at the same height. Fix: a side's line takes only
   its own side's blocks.
-- **int1_offset still misses at ss_cold on the redrawn cell: 0.350 % FS (int1_ratio,
-  extracted), from 0.99 %.** Runs on copies of an earlier redraw's extraction (0.380 % then)
-  put the rest on load rather than P/N coupling (now under 10 fF a pair): without X1's wiring to
-  VSS 0.301 %, without the right plates' wiring to VSS, VDD, VCM and SUM 0.326 %, without all
-  SUM and X1 wiring outside Cf1 0.248 %. Most of X1's remaining wiring is Cf1's bottom plate to
-  the substrate. Not mended.
+- **int1_offset still missed at ss_cold on the redrawn cell: 0.343 % FS (int1_ratio,
+  extracted), from 0.99 %.** With twice the clock period it read -0.03 %, so it was settling,
+  not charge injection. The bench loaded X1 with a 0.2 pF capacitor through the whole clock,
+  while int2 samples X1 only in P1 and leaves it free in the transfer phase. Fix: the bench
+  loads X1 with int2's sampling gates and Cs2, which meet it in P1 only, and the phase lines
+  with the top level's wire estimates; the offset reads 0.177 % at ss_cold (-0.016 tt,
+  -0.062 ff_hot). amp1's degeneration 1.2 times as wide was
+  drawn on a side branch too (0.133 % at ss_cold on the old load, 3.2 uA more at tt) and is not
+  taken, since the row holds without the power.
+- **The comparator's decisions near its threshold chattered at ss_cold after the clock
+  generator was resized.** P1 was switched on by a weak 4 um pfet so that its rise could not
+  overlap P2A; P1's rise also clocks the comparator, and under the sign-off's `ngbehavior=hsa`
+  the slow edge gave wrong decisions within +-3 mV at ss_cold (the model's comparator deck found
+  three flips a ramp, and five of 24 offset samples gave no threshold). Fix: P1's pull-up back
+  to 8 um; g2 still reads 1.30 ns at ff_hot and the offset rows are met at every corner.
+- **The comparator bench took 17.5 minutes at tt with the extracted first integrator as its
+  clock load.** Its 3.2 us run resolves every decision at a 20 ps step. Fix: the comparator
+  benches load the phase lines with capacitors of the drawn load (int1's gates and extracted
+  wiring, int2's gates, the top level's wire estimates); the clockgen bench simulates that load
+  whole.
