@@ -58,22 +58,22 @@ the worst value over the corners and inputs that the row covers.
 
 | figure | limit | worst | where | source, bench |
 |---|---|---|---|---|
-| bitstream mean at +-half scale, range A, 256 clocks | within +-2 % FS | -0.78 % FS (-0.78 to 0.78 over six runs) | tt, +0.4 V | extracted, modulator |
-| model mean minus transistor mean, same 256 clocks | within +-2 % FS | 1.56 % FS | tt, +0.4 V | model and extracted, modulator |
-| SNDR, -6 dBFS, 10 kHz band, range A | >= 70 dB | 74.8 dB (77.0 tt, 78.6 ss_cold) | ff_hot | model, model |
-| SNDR, stretch | >= 76 dB | 74.8 dB: missed | ff_hot | model, model |
-| power at 1.8 V, 27 C | <= 80 uW | 68.3 uW | tt, -0.4 V | extracted, modulator |
-| power, stretch | <= 40 uW | 68.3 uW: missed | tt | extracted, modulator |
-| start-up: integrator output common modes 20 us after a 10 us ramp | within 100 mV of final | 14.8 mV | ff_hot, +0.4 V | extracted, modulator |
-| start-up: bitstream toggles (no run over 16 clocks) after the ramp | <= 20 us | 5.8 us | ss_cold | extracted, modulator |
+| bitstream mean at +-half scale, range A, 256 clocks | within +-2 % FS | -0.78 % FS (0 in the other five runs) | tt, -0.4 V | extracted, modulator |
+| model mean minus transistor mean, same 256 clocks | within +-2 % FS | 1.56 % FS | tt, -0.4 V | model and extracted, modulator |
+| SNDR, -6 dBFS, 10 kHz band, range A, one noise seed | >= 70 dB | 75.7 dB (77.0 tt, 78.4 ss_cold) | ff_hot | model, model |
+| SNDR, stretch | >= 76 dB | 75.7 dB: missed | ff_hot | model, model |
+| power at 1.8 V, 27 C | <= 80 uW | 65.7 uW | tt, -0.4 V | extracted, modulator |
+| power, stretch | <= 40 uW | 65.7 uW: missed | tt | extracted, modulator |
+| start-up: integrator output common modes 20 us after a 10 us ramp | within 100 mV of final | 11.5 mV | ss_cold, +0.4 V | extracted, modulator |
+| start-up: bitstream toggles (no run over 16 clocks) after the ramp | <= 20 us | 0 us | every run | extracted, modulator |
 | amp1 differential DC gain | >= 40 dB | 48.7 dB | ff_hot | extracted, amp1 |
 | amp1 common-mode DC gain | <= 0 dB | -12.7 dB | ff_hot | extracted, amp1 |
-| int1 common-mode / differential phase margin | >= 45 deg | 89.7 / 85.4 deg | ss_cold / ff_hot | extracted amp1, loop1 |
+| int1 common-mode / differential phase margin | >= 45 deg | 90.5 / 85.8 deg | ss_cold / ff_hot | extracted amp1, int1 wiring from its extraction, loop1 |
 | int2 common-mode / differential phase margin | >= 45 deg | 83.1 / 88.7 deg | ff_hot / ss_cold | schematic, loop2 |
-| range ratio B / A against 2 after trim, 8 mismatch samples | within +-0.2 % | -0.152 % | ss_cold, sample 3 | extracted capacitors and loop, ratio |
-| range ratio against 2 before trim (code 16), reported | | -0.42 to +0.77 % | all corners | extracted capacitors and loop, ratio |
-| trim step, largest between adjacent codes, 8 samples | <= 0.3 % | 0.286 % | tt | extracted capacitors, ratio |
-| trim reach, smaller of above and below code 16, 8 samples | >= 3.5 % | 4.03 % | tt | extracted capacitors, ratio |
+| range ratio B / A against 2 after trim, 8 mismatch samples | within +-0.2 % | 0.052 % | tt, sample 7 | extracted capacitors and loop, ratio |
+| range ratio against 2 before trim (code 16), reported | | -0.27 to +0.90 % | all corners | extracted capacitors and loop, ratio |
+| trim step, largest between adjacent codes, 8 samples | <= 0.3 % | 0.284 % | tt | extracted capacitors, ratio |
+| trim reach, smaller of above and below code 16, 8 samples | >= 3.5 % | 4.01 % | tt | extracted capacitors, ratio |
 | decimator: wrong or missing words against its reference | 0 | 0 | | RTL in Icarus, decimator |
 | decimator: unknown outputs after reset | 0 | 0 | | RTL in Icarus, decimator |
 | decimator: violations after detailed route | 0 | 0 | | OpenROAD flow, sky130hd, flow |
@@ -83,29 +83,34 @@ Figures of the project's own design review, from the same run:
 
 | figure | limit | worst | where | source, bench |
 |---|---|---|---|---|
-| 256-clock mean corrected by int1's change over the window | within +-1 % FS | -0.29 % FS | ff_hot, +0.4 V | extracted, modulator |
-| VCM shift between input common modes of 0.6 and 1.2 V, range B | within +-10 mV | 0.11 mV | ss_cold | extracted, vcmshift |
-| int1 offset per clock, referred to the input | within +-0.3 % FS | 0.99 % FS: missed | ss_cold | extracted, int1_ratio |
-| Cs_A / Cr1 against 1, 3 sigma of 8 samples | within +-0.2 % | -0.129 % | tt | extracted, int1_ratio |
-| amp1 systematic offset, mean of 200 samples | within +-0.8 mV | -0.12 mV | tt | extracted, amp1_vos |
-| amp1 random offset, sigma of 200 samples, reported | | 2.0 mV | tt | extracted, amp1_vos |
+| 256-clock mean corrected by int1's change over the window | within +-1 % FS | 0.157 % FS | ss_cold, -0.4 V | extracted, modulator |
+| VCM shift between input common modes of 0.6 and 1.2 V, range B | within +-10 mV | 0.07 mV | ff_hot | extracted, vcmshift |
+| int1 offset per clock, referred to the input | within +-0.3 % FS | 0.178 % FS | ss_cold | extracted, int1_ratio |
+| Cs_A / Cr1 against 1, 3 sigma of 8 samples | within +-0.2 % | -0.085 % | tt | extracted, int1_ratio |
+| Cs_B / Cs_A at code 16 against 2, reported | | -0.27 to +0.89 % | all corners | extracted capacitors, ratio |
+| amp1 systematic offset, mean of 200 samples | within +-0.8 mV | -0.18 mV | tt | extracted, amp1_vos |
+| amp1 random offset, sigma of 200 samples, reported | | 2.03 mV | tt | extracted, amp1_vos |
 | amp1 supply current | <= 25 uA | 16.8 uA | tt | extracted, amp1 |
-| amp1 settling in the 175 ns transfer phase | >= 5 tau | 7.3 tau | ss_cold | extracted, amp1 |
+| amp1 settling in the 175 ns transfer phase | >= 5 tau | 7.1 tau | ss_cold | extracted, amp1 |
 | amp2 gain, common-mode gain, current, settling | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | schematic, amp2 |
-| comparator offset, sigma of 8 samples | <= 10 mV | 5.1 mV | tt | schematic, comparator_offset |
+| comparator offset, sigma of 8 samples | <= 10 mV | 4.3 mV | tt | schematic, comparator_offset |
 | comparator hysteresis, every sample | within +-10 mV | 4.1 mV | tt | schematic, comparator_offset |
-| range B left-plate settling, 0.8 V common mode | >= 10 tau | 39.0 tau | ss_cold | schematic, settle |
-| clock non-overlap gaps | >= 1 ns | 1.09 ns | ff_hot | schematic, clockgen |
+| range B left-plate settling, 0.8 V common mode | >= 10 tau | 25.5 tau | ss_cold | schematic, settle |
+| range B left-plate static floor, 1.2 V common mode | <= 100 ppm | 1.85 ppm | ff_hot | schematic, settle |
+| clock non-overlap gaps g1 / g2 | >= 1 ns | 1.34 / 1.30 ns | ff_hot | schematic clockgen loaded by extracted int1, clockgen |
+| floating short open before the input gates | >= 1 ns | 1.52 ns | ff_hot | as above |
+| transfer phase width | >= 175 ns | 185.0 ns | ss_cold | as above |
+| clock generator and reference selector power, reported | | 14.2 uW | tt | as above |
 | VCM 20 us after a 10 us ramp, vcmgen alone | >= 0.6 V | 0.763 V | ss_cold | schematic, vcmgen_start |
-| reset held after the end of the supply ramp | 2 to 5 us | 5.44 us: missed | ss_cold | schematic, por |
+| VCM back within 20 mV after every summing node was held at a rail through the ramp | <= 12 us | 11.1 us | ss_cold, from 0 V | schematic, vcmgen_preset |
+| reset held after the end of a 10 us supply ramp | 2 to 5 us | 2.41 to 4.32 us | ff_hot to ss_cold | schematic, por |
+| supply at the reset's release on a 1 ms ramp | >= 1.0 V | 1.04 V | ff_hot | schematic, por |
 
-Not met and listed in `signoff/pending`: the first integrator's own offset at ss_cold on the
-extracted layout (0.99 % FS against 0.3 %; the locked mean rows still hold) and the reset's
-release at ss_cold (5.44 us against 5 us; the locked start-up rows still hold). Both stretch
-rows are missed. A start-up with every summing node held at VDD through the supply ramp
-recovers too late for the 256-clock window at ss_cold (`make startup-checks`, recorded in the
-README). The ratio bench reads capacitances and does not see the input common mode or
-incomplete settling.
+Both stretch rows are missed. Not run in CI and listed in `signoff/pending`: amp1's gain over its
+swing at ff, 1.62 V, 125 C (44.9 dB against the own 46 dB margin; the locked 40 dB holds), and
+supply ramps near 100 us, on which the reset can release before the ramp ends. The ratio bench
+reads capacitances and does not see the input common mode or incomplete settling. The SNDR is
+one noise seed of the model.
 
 ## Plots
 
