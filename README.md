@@ -136,7 +136,7 @@ case below, which CI does not run, so IBADS is not released. The datasheet is
 | decimator_route, setup and hold slack | 0, >= 0 ns | 0, 306.3 ns, 0.224 ns | slow and fast corners, 5 % derate | flow, OpenROAD on sky130hd |
 | mean_corrected (own) | -1 to 1 % FS | 0.157 | ss_cold, -0.4 V (-0.12 to 0.16 over all six runs) | modulator, int1 extracted |
 | vcm_shift (own) | +-10 mV | 0.07 | ff_hot | vcmshift, int1 extracted |
-| int1_offset (own) | +-0.3 % FS | 0.178 | ss_cold (-0.07 ff_hot) | int1_ratio, int1 extracted |
+| int1_offset (own) | +-0.3 % FS | 0.177 | ss_cold (-0.06 ff_hot) | int1_ratio, int1 extracted |
 | amp1_gain_margin (own) | >= 46 dB | 48.7 | ff_hot | amp1, extracted |
 | amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, extracted |
 | amp1_current (own) | <= 25 uA | 16.8 | tt | amp1, extracted |
@@ -309,8 +309,11 @@ CI carries the six modulator runs of the locked rows; each takes 18 to 21 minute
 with the joined extraction and KLU. The `model` bench adds about 40 s a corner, the `ratio`
 bench about 1 s a sample and the decimator's flow 3.4 core-minutes. The last clean-clone run of
 `.ci/run` ended in SIGNOFF PASS for `ibads.toml` (the three planted faults caught) and SIGNOFF
-PASS for `int1.toml` (the layout fault caught), and took 17.2 minutes and 127.8 core-minutes,
-within the 30 minutes and 200 core-minutes that CI is allowed.
+PASS for `int1.toml` (the layout fault caught), exit 0, and took 28.7 minutes and 213.9
+core-minutes: over the 200 core-minutes that CI is allowed. Its six modulator runs took 22 to
+25 minutes each, against 13 to 14 minutes for the same netlists in the clean-clone run just
+before it (17.2 minutes, 127.8 core-minutes, which failed only on `int1.toml`'s int2 load, since
+fixed). The cause of the slower run was not found; it is listed in `signoff/pending`.
 
 ## Files
 
