@@ -108,7 +108,7 @@ block parameters simulated at the same corner; its noise is an estimate. Every l
 every own row of `signoff/ibads.toml` is met, and both configurations end in SIGNOFF PASS. Both
 stretch rows are missed. `signoff/pending` still lists the recorded runs owed and the crossing
 case below, which CI does not run, so IBADS is not released. The datasheet is
-`doc/datasheet.md`.
+`doc/datasheet.md`. The table comes from the clean-clone run of commit 0fc3940; the final clean-clone run (4ae018f, which changed only the int1_ratio bench's load) met every row as well, and its transistor figures differ by up to one 256-clock window step in the mean rows (mean_corners at ss_cold, +0.4 V: 0.78 against 0 % FS) and by a few thousandths of a percent in int1_offset (0.177 against 0.178 % FS, shown).
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|

@@ -49,7 +49,7 @@ capacitance, 1.62 V, -40 C, 1.2 V) and ff_hot (ff devices, low resistance and ca
 
 ## Characteristics
 
-Every figure below comes from one clean-clone run of `.ci/run` (sign-off of `signoff/ibads.toml`
+Every figure below comes from one clean-clone run of `.ci/run` (commit 0fc3940; the final run met every row too, its means within one 256-clock window step of these) (sign-off of `signoff/ibads.toml`
 and `signoff/int1.toml`). "Extracted" means the first integrator and amp1 are simulated from
 the capacitance-only extraction of their layout, the rest of the circuit from its schematics;
 "model" means the Python model with block parameters simulated at the same corner; noise in the
