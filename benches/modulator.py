@@ -16,6 +16,7 @@ import modulator_figures as figures_script  # noqa: E402
 import numpy as np  # noqa: E402
 
 from model import blocks  # noqa: E402
+from model import fits  # noqa: E402
 from model import ibads_model as im  # noqa: E402
 from model.fits import BlockError  # noqa: E402
 
@@ -23,6 +24,10 @@ CELL_INCLUDES = ("spice/int1.spice",)        # a cell: its netlist comes from si
 STANDARD = {"CORNER", "PROCESS", "VDD", "TEMP", "SEED", "DIR", "HEADER", "NETLIST", "RES",
             "CAP", "HBT", "VCM"}
 RESET = "v(xdut.rst)"
+PERIOD = 390.625e-9         # as in benches/modulator.sp, whose clock starts to rise at t = 0
+LAG_RAMP = "0.5u"           # the short run that measures P1's lag
+LAG_STOP = "2u"
+LAG_CLOCKS = 3              # last P1 rises averaged
 
 
 def run_parameters(environ=os.environ):
@@ -57,6 +62,53 @@ def modulator_deck(corner, parameters):
     return "\n".join(out[:3] + extra + out[3:]) + "\n"
 
 
+def lag_deck(corner, parameters):
+    """The modulator deck cut to a few clocks after a short ramp, writing CLK and P1 only."""
+    deck = modulator_deck(corner, {**parameters, "ramp": LAG_RAMP})
+    out = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "tran":
+            line = f"tran 0.1n {LAG_STOP} 0 1n"
+        elif words and words[0].lower() == "wrdata":
+            line = "wrdata p1lag.dat v(vdd) v(clk) v(xdut.p1)"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def p1_lag(time, clock, p1, supply):
+    """Time from the start of CLK's rise (a multiple of the period) to P1 at 10 % of VDD."""
+    p1_rises = figures_script.clock_edges(time, p1, supply, rising=True,
+                                          fraction=figures_script.P1_START)
+    clock_rises = figures_script.clock_edges(time, clock, supply, rising=True,
+                                             fraction=figures_script.P1_START)
+    if len(p1_rises) < LAG_CLOCKS or len(clock_rises) < LAG_CLOCKS:
+        raise BlockError(f"{len(p1_rises)} P1 rises and {len(clock_rises)} CLK rises in the "
+                         f"lag run, {LAG_CLOCKS} needed")
+    p1_rises = p1_rises[-LAG_CLOCKS:]
+    starts = np.floor(p1_rises / PERIOD) * PERIOD
+    clock_index = np.searchsorted(clock_rises, p1_rises) - 1
+    if np.any(clock_index < 0) or np.any(clock_rises[clock_index] < starts):
+        raise BlockError("a P1 rise does not follow a CLK rise in the same period")
+    lags = p1_rises - starts
+    if np.ptp(lags) > 50e-12 or not 0.5e-9 < np.median(lags) < 20e-9:
+        raise BlockError(f"P1 lags of {np.round(lags * 1e9, 3)} ns")
+    return float(np.median(lags))
+
+
+def measure_p1_lag(corner, parameters):
+    deck = corner.folder / "p1lag.sp"
+    deck.write_text(lag_deck(corner, parameters))
+    log = corner.folder / "p1lag.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    blocks.check_log("p1lag", log.read_text(), result.returncode)
+    columns = fits.read_columns(str(corner.folder / "p1lag.dat"),
+                                       ["time", "v(vdd)", "v(clk)", "v(xdut.p1)"])
+    return p1_lag(columns["time"], columns["v(clk)"], columns["v(xdut.p1)"], columns["v(vdd)"])
+
+
 def lead_clocks(columns, window_start):
     """Decisions read between the reset's release and the window's first."""
     time, supply, clock = columns["time"], columns["v(vdd)"], columns["v(clk)"]
@@ -87,8 +139,10 @@ def transistor_figures(corner):
 def main():
     try:
         corner = blocks.Corner.from_environment()
+        parameters = run_parameters()
+        lag = measure_p1_lag(corner, parameters)
         deck = corner.folder / "modulator.sp"
-        deck.write_text(modulator_deck(corner, run_parameters()))
+        deck.write_text(modulator_deck(corner, {**parameters, "p1lag": f"{lag * 1e9:.4f}n"}))
         log = corner.folder / "modulator.log"
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
@@ -105,6 +159,7 @@ def main():
     for name, value in transistors.items():
         print(f"{name} = {value:.6g}")
     print(f"lead_clocks = {lead}")
+    print(f"p1_lag_ns = {lag * 1e9:.6g}")
     print(f"model_mean_error_pct = {model_error:.6g}")
     print(f"model_error_pct = {model_error - transistors['mean_error_pct']:.6g}")
     if "toggle_us" not in transistors:

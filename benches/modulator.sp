@@ -38,6 +38,23 @@ rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
 
+* DECISION WINDOW
+* The comparator regenerates within about a nanosecond of P1's rise. Over steps longer than
+* its regeneration time the implicit integration damps the regeneration, and the decision then
+* follows integration error (up to 28 mV of x2 decided the wrong way at ff_hot with the 10 ns
+* maximum step alone). Breakpoints every 0.1 ns, from 0.4 ns before P1 starts to rise to
+* 1.1 ns after, hold every step there under 40 ps. p1lag is the time from the start of CLK's
+* rise to P1 at 10 % of VDD; benches/modulator.py measures it in a short run of this deck.
+.param p1lag=3.8n
+vbp0 bp0 0 pulse(0 1 {p1lag - 0.4n} 0.1n 0.1n 0.1n {period})
+vbp1 bp1 0 pulse(0 1 {p1lag} 0.1n 0.1n 0.1n {period})
+vbp2 bp2 0 pulse(0 1 {p1lag + 0.4n} 0.1n 0.1n 0.1n {period})
+vbp3 bp3 0 pulse(0 1 {p1lag + 0.8n} 0.1n 0.1n 0.1n {period})
+rbp0 bp0 0 1k
+rbp1 bp1 0 1k
+rbp2 bp2 0 1k
+rbp3 bp3 0 1k
+
 * RUN PARAMETERS, RECORDED FOR THE FIGURES
 bpvin par_vin 0 v = {vin}
 bprange par_range 0 v = {rangeb}
@@ -60,7 +77,7 @@ iln1 xdut.xint1.sumn 0 {ileak}
 ils2 xdut.xint2.sum2p 0 {ileak}
 iln2 xdut.xint2.sum2n 0 {ileak}
 
-.save v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
+.save v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(xdut.p1) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
 * Gear keeps the supply current free of the trapezoidal rule's ringing. reltol = 2e-3 takes a
 * quarter off the run time; over the first 40 us at tt it kept every decision, the power within
 * 0.1 % and the integrator outputs within 3 mV of the default tolerance.
@@ -74,6 +91,6 @@ tran 1n 130.5u 0 10n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata modulator.dat v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
+wrdata modulator.dat v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(xdut.p1) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
 .endc
 .end

@@ -16,9 +16,12 @@ FULL_SCALE = {0: 0.8, 1: 0.4}   # differential input full scale by range pin
 CM_SAMPLE_LEAD = 2e-9    # integrator outputs read this long before P1 starts
 CF1_OVER_CR1 = 8.0       # 1 / a1
 REFERENCE = 0.8          # REFP - REFN, differential
+DECISION_MARGIN = 2e-3   # |x2| beyond which a decision against its sign counts as wrong
+P1_START = 0.1           # x2 is read as P1 passes this fraction of VDD, before the kickback
 
 COLUMNS = ("time", "v(par_vin)", "v(par_range)", "v(par_ramp)", "v(vdd)", "v(clk)",
-           "v(bs)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "i(vdd)")
+           "v(xdut.p1)", "v(bs)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)",
+           "i(vdd)")
 
 
 class MeasureError(Exception):
@@ -63,10 +66,11 @@ def crossings(time, signal, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def clock_edges(time, clock, supply, rising):
-    """Clock edges at half the supply, once the supply is within 10 % of its final value."""
+def clock_edges(time, clock, supply, rising, fraction=0.5):
+    """Clock edges at a fraction of the supply (half by default), once the supply is within
+    10 % of its final value."""
     final = supply[-1]
-    edges = crossings(time, clock - supply / 2, 0.0, rising)
+    edges = crossings(time, clock - fraction * supply, 0.0, rising)
     settled = time[np.argmax(supply > 0.9 * final)] if np.any(supply > 0.9 * final) else np.inf
     return edges[edges >= settled]
 
@@ -110,6 +114,37 @@ def transfer_bounds(rises, window):
     if len(before) == 0 or len(after) == 0:
         raise MeasureError("no clock edge around the window to read the first integrator")
     return before[-1], after[0]
+
+
+def wrong_decisions(x2_at_decision, bits, margin=DECISION_MARGIN):
+    """Decisions against the sign of x2 where |x2| exceeds margin.
+
+    x2_at_decision[k] is X2P - X2N as the comparator's clock (P1) starts to rise for decision k.
+    """
+    x2 = np.asarray(x2_at_decision, dtype=float)
+    bits = np.asarray(bits)
+    if x2.shape != bits.shape:
+        raise MeasureError(f"{len(x2)} comparator inputs for {len(bits)} decisions")
+    wrong = (np.abs(x2) > margin) & (np.sign(x2) != bits)
+    return int(np.count_nonzero(wrong))
+
+
+def decision_inputs(p1_rises, falls, time, x2):
+    """x2 at the P1 rise that starts each decision read at the given clock falls."""
+    index = np.searchsorted(p1_rises, falls) - 1
+    if np.any(index < 0):
+        raise MeasureError("a decision has no P1 rise before it")
+    starts = p1_rises[index]
+    if np.any(np.diff(starts) <= 0):
+        raise MeasureError("two decisions share one P1 rise")
+    return np.interp(starts, time, x2)
+
+
+def largest_swing(times, time, signal):
+    """Largest magnitude of signal at the given times."""
+    if len(times) == 0:
+        raise MeasureError("no phase end to read a swing at")
+    return float(np.max(np.abs(np.interp(times, time, signal))))
 
 
 def toggle_us(sample_times, bits, ramp_end):
@@ -190,6 +225,14 @@ def figures(columns):
     s1_start, s1_end = np.interp([first_rise - CM_SAMPLE_LEAD, last_rise - CM_SAMPLE_LEAD], time, s1)
     mean_corrected = corrected_mean(bits, s1_start, s1_end)
 
+    p1_rises = clock_edges(time, columns["v(xdut.p1)"], supply, rising=True, fraction=P1_START)
+    s2 = columns["v(xdut.x2p)"] - columns["v(xdut.x2n)"]
+    wrong = wrong_decisions(decision_inputs(p1_rises, window, time, s2), bits)
+
+    # integrator outputs at the end of each phase: P2 ends at a rise, P1 at a fall
+    phase_ends = np.concatenate([window, every_rise[(every_rise > window[0]) & (every_rise <= end)]])
+    phase_ends = phase_ends - CM_SAMPLE_LEAD
+
     rises = every_rise[every_rise <= end] - CM_SAMPLE_LEAD
     common_modes = []
     for first, second in (("v(xdut.x1p)", "v(xdut.x1n)"), ("v(xdut.x2p)", "v(xdut.x2n)")):
@@ -201,6 +244,9 @@ def figures(columns):
         "corrected_error_pct": mean_error_pct(mean_corrected, vin, FULL_SCALE[range_pin]),
         "startup_cm_mv": startup_cm_mv(rises, common_modes, start),
         "power_uw": mean_power_uw(time, supply, columns["i(vdd)"], window[0] - period / 2, end),
+        "wrong_decisions": wrong,
+        "x1_swing_v": largest_swing(phase_ends, time, s1),
+        "x2_swing_v": largest_swing(phase_ends, time, s2),
     }
     # Near full scale a steady run of more than 16 equal values is normal, so an undecided
     # start-up leaves toggle_us out, which fails any row that needs it, and keeps the rest.

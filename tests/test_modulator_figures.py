@@ -14,18 +14,23 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 def synthetic_run(decisions, vin=0.4, range_pin=0, ramp=10e-6, supply=1.8, current=-10e-6,
                   cm1=None, cm2=None):
-    """Waveforms of a modulator run: ramp, clock and a BS that changes 5 ns after each rise."""
+    """Waveforms of a modulator run: ramp, clock, P1 2 ns behind it, and a BS that changes 5 ns
+    after each rise."""
     clocks = len(decisions)
     edges_per_period = [0.0, 1e-9, PERIOD / 2, PERIOD / 2 + 1e-9]
     time = np.array([k * PERIOD + offset for k in range(clocks) for offset in edges_per_period])
     # extra points where BS moves and where the common modes are read
     extra = np.concatenate([np.arange(clocks) * PERIOD + 5e-9, np.arange(clocks) * PERIOD + 6e-9,
-                            np.arange(1, clocks) * PERIOD - 2e-9])
+                            np.arange(1, clocks) * PERIOD - 2e-9,
+                            np.arange(clocks) * PERIOD + 2e-9, np.arange(clocks) * PERIOD + 3e-9,
+                            np.arange(clocks) * PERIOD + PERIOD / 2 - 2e-9])
     time = np.union1d(time, extra)
     vdd = np.minimum(time / ramp, 1.0) * supply
     phase = np.mod(time, PERIOD)
     clock = np.where((phase >= 1e-9) & (phase < PERIOD / 2 + 1e-9), 1.0, 0.0) * vdd
     clock = np.where(phase < 1e-9, phase / 1e-9 * vdd, clock)
+    p1 = np.where((phase >= 3e-9) & (phase < PERIOD / 2 + 3e-9), 1.0, 0.0) * vdd
+    p1 = np.where((phase >= 2e-9) & (phase < 3e-9), (phase - 2e-9) / 1e-9 * vdd, p1)
     index = np.clip(((time - 6e-9) // PERIOD).astype(int), 0, clocks - 1)
     bs = np.where(np.asarray(decisions)[index] > 0, vdd, 0.0)
     bs = np.where(time < 6e-9, 0.0, bs)
@@ -36,6 +41,7 @@ def synthetic_run(decisions, vin=0.4, range_pin=0, ramp=10e-6, supply=1.8, curre
         "v(par_ramp)": np.full_like(time, ramp),
         "v(vdd)": vdd,
         "v(clk)": clock,
+        "v(xdut.p1)": p1,
         "v(bs)": bs,
         "v(xdut.x1p)": np.full_like(time, 0.9) if cm1 is None else cm1(time),
         "v(xdut.x1n)": np.full_like(time, 0.9) if cm1 is None else cm1(time),
@@ -232,6 +238,70 @@ def test_figures_late_start_and_common_mode():
     cm = lambda t: 0.9 + 0.12 * (t < 35e-6)
     result = mf.figures(synthetic_run(decisions, vin=0.0, cm1=cm))
     assert result["startup_cm_mv"] == pytest.approx(120.0, rel=1e-6)
+
+
+# decisions against the comparator's input
+
+def test_wrong_decisions_known_answer_and_swapped_sign():
+    x2 = np.array([0.01, -0.01, 0.0015, -0.003, 0.005])
+    bits = np.array([1, 1, -1, 1, -1])
+    assert mf.wrong_decisions(x2, bits) == 3
+    assert mf.wrong_decisions(-x2, bits) == 1
+    assert mf.wrong_decisions(x2, bits, margin=0.004) == 2
+
+
+def test_wrong_decisions_needs_one_input_per_decision():
+    with pytest.raises(mf.MeasureError):
+        mf.wrong_decisions(np.zeros(4), np.ones(5))
+
+
+def held_per_period(values):
+    """A signal that takes values[k] from 10 ns before clock k's rise to 10 ns before the next."""
+    def signal(time):
+        index = np.clip(((time + 10e-9) // PERIOD).astype(int), 0, len(values) - 1)
+        return np.asarray(values)[index]
+    return signal
+
+
+def test_figures_count_decisions_against_x2_at_the_p1_rise():
+    clocks = 340
+    decisions = tracking_decisions(clocks, 0.3)
+    x2 = 0.02 * np.array(decisions, dtype=float)
+    start = int(np.ceil((10e-6 + mf.STARTUP) / PERIOD)) + 1
+    flipped = [start + 3, start + 40, start + 41, start + 200]
+    x2[flipped] *= -1
+    half = held_per_period(x2 / 2)
+    columns = synthetic_run(decisions, vin=0.3)
+    columns["v(xdut.x2p)"] = 0.9 + half(columns["time"])
+    columns["v(xdut.x2n)"] = 0.9 - half(columns["time"])
+    assert mf.figures(columns)["wrong_decisions"] == len(flipped)
+
+    # x2 read one period late disagrees wherever the decisions change
+    late = held_per_period(np.concatenate([[0.0], x2[:-1]]) / 2)
+    columns["v(xdut.x2p)"] = 0.9 + late(columns["time"])
+    columns["v(xdut.x2n)"] = 0.9 - late(columns["time"])
+    assert mf.figures(columns)["wrong_decisions"] > 40
+
+
+def test_figures_swing_at_the_phase_ends_only():
+    clocks = 340
+    columns = synthetic_run(tracking_decisions(clocks, 0.5), vin=0.4)
+    time = columns["time"]
+    phase = np.mod(time, PERIOD)
+    start = 10e-6 + mf.STARTUP + 30 * PERIOD
+    s1 = np.full_like(time, 0.3)
+    at_p1_end = (time > start) & (time < start + PERIOD) & np.isclose(phase, PERIOD / 2 - 2e-9)
+    s1[at_p1_end] = -0.45
+    mid_phase = (time > start) & (np.isclose(phase, 5e-9))
+    s1[mid_phase] = 0.9
+    columns["v(xdut.x1p)"] = 0.9 + s1 / 2
+    columns["v(xdut.x1n)"] = 0.9 - s1 / 2
+    s2 = np.where(time > 10e-6 + mf.STARTUP - 5e-9, 0.12, 0.5)   # 0.5 before the window
+    columns["v(xdut.x2p)"] = 0.9 + s2 / 2
+    columns["v(xdut.x2n)"] = 0.9 - s2 / 2
+    result = mf.figures(columns)
+    assert result["x1_swing_v"] == pytest.approx(0.45)
+    assert result["x2_swing_v"] == pytest.approx(0.12)
 
 
 def test_too_short_a_run_fails():

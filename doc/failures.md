@@ -146,6 +146,18 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Every modulator run of a three-corner development batch timed out.** Twenty runs shared eight
   cores, so each got 40 % of one and passed the bench's 40-minute limit. Fix: the limit is
   90 minutes, and development batches run no more runs than there are cores.
+- **The modulator deck's comparator decided by integration error.** 23 to 38 of 258 decisions
+  went against the sign of x2, by up to 28 mV at ff_hot, mostly repeating the previous one. At
+  the decision the step was about 0.1 ns, longer than the latch's regeneration time, and an
+  implicit step that long damps a growing mode: the outputs sat at VDD / 2 for nanoseconds and
+  fell the way the integration error pushed them. The wrong decisions doubled x2's swing and
+  raised the power by about 9 %. Fix: breakpoints every 0.1 ns from 0.4 ns before P1 starts to
+  rise to 1.1 ns after, placed from P1's lag that the bench measures in a short run of the same
+  deck, and a figure that counts decisions against x2's sign (row `decision_errors`). Over
+  40 us at ff_hot the same window with 50 ps breakpoints ending 0.2 ns earlier still left 6 of
+  71 wrong, since the regeneration ran past it on 40 ps steps; 0.1 ns and 0.2 ns breakpoints
+  over the whole regeneration left none and cost no more run time than the fixed 10 ns
+  maximum step alone.
 
 ## Layout
 
