@@ -13,25 +13,29 @@ C {devices/opin.sym} -400 -300 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=SENP}
 C {devices/ipin.sym} -400 -260 0 0 {name=p8 lab=SENN}
 T {degeneration, shared by both sides; gates on SENP/SENN set the current} 0 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPTA L=4 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPTA L=4 W=8.16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 1.2 x: 1 dB more gain over the swing at ff 1.62 V 125 C for 3 uA more at tt} 60 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=XP}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=SENP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {long: self-biased current, near saturation for CM rejection} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 0 0 0 {name=MPTB L=4 W=6.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 0 0 0 {name=MPTB L=4 W=8.16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 1.2 x, as MPTA} 390 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 350 30 0 1 {name=l5 lab=XP}
 C {devices/lab_pin.sym} 350 -30 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 310 0 0 0 {name=l7 lab=SENN}
 C {devices/lab_pin.sym} 350 0 0 1 {name=l8 lab=VDD}
 T {pair on both outputs: DM cancels at XP} 390 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=MNTA L=4 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=MNTA L=4 W=2.04 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W 1.2 x with the P pair, so the trip point moves 4 mV only} 720 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 680 -30 0 1 {name=l9 lab=XN}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l11 lab=SENP}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l12 lab=VSS}
 T {P/N ratio puts the trip point near mid-rail} 720 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 990 0 0 0 {name=MNTB L=4 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 990 0 0 0 {name=MNTB L=4 W=2.04 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W 1.2 x, as MNTA} 1050 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1010 -30 0 1 {name=l13 lab=XN}
 C {devices/lab_pin.sym} 1010 30 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 970 0 0 0 {name=l15 lab=SENN}
@@ -43,13 +47,15 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l18 lab=XP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l19 lab=INP}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VDD}
 T {wide: weak inversion, gm/I; L=1 for Vth and ro} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 200 0 0 {name=MPC1 L=1 W=52 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 200 0 0 {name=MPC1 L=1 W=78 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 1.5 x: lower Vdsat for the 0.1 V of Vds left at the top of the swing, ff 1.62 V 125 C} 390 260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 350 230 0 1 {name=l21 lab=OUTN}
 C {devices/lab_pin.sym} 350 170 0 1 {name=l22 lab=YP1}
 C {devices/lab_pin.sym} 310 200 0 0 {name=l23 lab=PCAS}
 C {devices/lab_pin.sym} 350 200 0 1 {name=l24 lab=VDD}
 T {cascode: gain} 390 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 200 0 0 {name=MNC1 L=1 W=26 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 200 0 0 {name=MNC1 L=1 W=39 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W 1.5 x: lower Vdsat for the 0.06 V left at the bottom of the swing} 720 260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 680 170 0 1 {name=l25 lab=OUTN}
 C {devices/lab_pin.sym} 680 230 0 1 {name=l26 lab=YN1}
 C {devices/lab_pin.sym} 640 200 0 0 {name=l27 lab=NCAS}
@@ -67,12 +73,14 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l33 lab=YP2}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l34 lab=XP}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l35 lab=INN}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 400 0 0 {name=MPC2 L=1 W=52 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 330 400 0 0 {name=MPC2 L=1 W=78 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W 1.5 x, as MPC1} 390 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 350 430 0 1 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 350 370 0 1 {name=l38 lab=YP2}
 C {devices/lab_pin.sym} 310 400 0 0 {name=l39 lab=PCAS}
 C {devices/lab_pin.sym} 350 400 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 400 0 0 {name=MNC2 L=1 W=26 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 400 0 0 {name=MNC2 L=1 W=39 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W 1.5 x, as MNC1} 720 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 680 370 0 1 {name=l41 lab=OUTP}
 C {devices/lab_pin.sym} 680 430 0 1 {name=l42 lab=YN2}
 C {devices/lab_pin.sym} 640 400 0 0 {name=l43 lab=NCAS}
