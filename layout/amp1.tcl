@@ -69,20 +69,20 @@ proc ring {kind x1 y1 x2 y2} {
 # Row centres, bottom to top
 set yB2b 1.35        ;# MBPLB, L = 20
 set yB2a 3.15        ;# MBPLA, L = 20
-set yB 5.96          ;# N degeneration, NCAS diode
-set yNin 11.105      ;# N input pair
-set yNcas 17.185     ;# N cascodes
-set yPcas 25.15      ;# P cascodes
-set yPin 32.1        ;# P input pair
-set yT 40.23         ;# P degeneration, PCAS diode
-set yT0 45.97        ;# NCAS loads
+set yB 6.13          ;# N degeneration, NCAS diode
+set yNin 11.445      ;# N input pair
+set yNcas 18.61      ;# N cascodes
+set yPcas 28.96      ;# P cascodes
+set yPin 37.21       ;# P input pair
+set yT 46.02         ;# P degeneration, PCAS diode
+set yT0 52.29        ;# NCAS loads
 
 # Tap rings and the long m3 tracks. SENN runs beside INP and SENP beside INN, so that in
 # the integrator their coupling lies across the feedback capacitors, not against them.
 set ringX 17.4
-set vssTop 20.37
-set vddBottom 21.365
-set vddTop 47.695
+set vssTop 22.88
+set vddBottom 24.025   ;# the n-ring's rows of contacts stay within 30 um (LU.3 at the centre)
+set vddTop 54.015
 set xIn 14.6         ;# INP left, INN right
 set xSen 15.4        ;# SENN left, SENP right
 set xCas 16.2        ;# NCAS left, PCAS right
@@ -98,25 +98,30 @@ set padP 0.32
 set pinX0 [expr {-5.5 * 1.29}]
 row $pinX0 $yPin 1.29 [lrepeat 12 [finger $plvt 5.2 1]]
 
-# P cascodes side by side, 10 fingers each, sources at both ends
+# P cascodes side by side, 10 fingers each, sources at both ends. The fingers are taller
+# than the input pair's, so amp1 keeps its width and int1 its wiring.
+set hwPcas 3.9
 set pc1X0 [expr {-13.8 + 0.645}]
 set pc2X0 [expr {0.9 + 0.645}]
-row $pc1X0 $yPcas 1.29 [lrepeat 10 [finger $plvt 5.2 1]]
-row $pc2X0 $yPcas 1.29 [lrepeat 10 [finger $plvt 5.2 1]]
+row $pc1X0 $yPcas 1.29 [lrepeat 10 [finger $plvt [expr {2 * $hwPcas}] 1]]
+row $pc2X0 $yPcas 1.29 [lrepeat 10 [finger $plvt [expr {2 * $hwPcas}] 1]]
 
-# N cascodes, 6 fingers each. Fingers are 4.33 um: 26/6 is off the 5 nm grid.
+# N cascodes, 6 fingers each
+set hwNcas 3.25
 set nc1X0 [expr {-8.64 + 0.645}]
 set nc2X0 [expr {0.9 + 0.645}]
-row $nc1X0 $yNcas 1.29 [lrepeat 6 [finger $nlvt 4.33 1]]
-row $nc2X0 $yNcas 1.29 [lrepeat 6 [finger $nlvt 4.33 1]]
+row $nc1X0 $yNcas 1.29 [lrepeat 6 [finger $nlvt [expr {2 * $hwNcas}] 1]]
+row $nc2X0 $yNcas 1.29 [lrepeat 6 [finger $nlvt [expr {2 * $hwNcas}] 1]]
 
 # N input pair: dummy, A BB AA B, dummy (A = MNI1, B = MNI2)
 set ninX0 [expr {-3.5 * 0.79}]
 row $ninX0 $yNin 0.79 [lrepeat 8 [finger $nlvt 4.33 0.5]]
 
 # Degeneration pairs share their drain strip: SENN finger left, SENP finger right
-row -2.145 $yT 4.29 [lrepeat 2 [finger $plvt 6.8 4]]
-row -2.145 $yB 4.29 [lrepeat 2 [finger $nlvt 1.7 4]]
+set hwT 4.08
+set hwB 1.02
+row -2.145 $yT 4.29 [lrepeat 2 [finger $plvt [expr {2 * $hwT}] 4]]
+row -2.145 $yB 4.29 [lrepeat 2 [finger $nlvt [expr {2 * $hwB}] 4]]
 
 # NCAS bias: loads MBNLA/MBNLB share the NCAS strip; MBND and MBNT left of the N degeneration
 set xND -7.7
@@ -173,8 +178,8 @@ foreach x0 [list $pc1X0 $pc2X0] {
     hwire metal2 [expr {$yPcas + 1.2}] [strip $x0 1.29 0] [strip $x0 1.29 10]
     hwire metal2 [expr {$yPcas - 1.2}] [strip $x0 1.29 1] [strip $x0 1.29 9]
 }
-hwire metal1 [expr {$yPcas + 2.92}] [expr {$pc1X0 - 0.48}] $xCas 0.23
-stack $xCas [expr {$yPcas + 2.92}]
+hwire metal1 [expr {$yPcas + $hwPcas + $padP}] [expr {$pc1X0 - 0.48}] $xCas 0.23
+stack $xCas [expr {$yPcas + $hwPcas + $padP}]
 
 # YP1, YP2 from the input drains
 foreach x {-3.0 3.0} y [list [expr {$yPin + 1.3}] [expr {$yPin - 1.3}]] {
@@ -192,7 +197,7 @@ foreach x0 [list $nc1X0 $nc2X0] {
     hwire metal2 [expr {$yNcas - 1.0}] [strip $x0 1.29 0] [strip $x0 1.29 6]
     hwire metal2 [expr {$yNcas + 1.0}] [strip $x0 1.29 1] [strip $x0 1.29 5]
 }
-set ncas [expr {$yNcas + 2.165 + $padN}]
+set ncas [expr {$yNcas + $hwNcas + $padN}]
 hwire metal1 $ncas -$xCas [expr {$nc2X0 + 5 * 1.29 + 0.48}] 0.23
 stack -$xCas $ncas
 
@@ -250,8 +255,8 @@ foreach x {-4.29 4.29} side {-1 1} {
     hwire metal2 [expr {$yT + 1.0}] $x [expr {$side * $ringX}]
 }
 
-set left [gatebus $yT 3.4 1 -$xSen -0.165 -2.145 4 $padP]
-set right [gatebus $yT 3.4 -1 0.165 $xSen 2.145 4 $padP]
+set left [gatebus $yT $hwT 1 -$xSen -0.165 -2.145 4 $padP]
+set right [gatebus $yT $hwT -1 0.165 $xSen 2.145 4 $padP]
 stack -$xSen $left
 stack $xSen $right
 
@@ -279,6 +284,9 @@ set right [gatebus $yT0 0.21 1 0.165 $xSen 2.645 5 $padP]
 stack -$xSen $left
 stack $xSen $right
 
+# SENN's stacks of rows T and T0 are too close for two pads: one patch across both
+vwire metal2 -$xSen [expr {$yT + $hwT + 0.75}] $left 0.4
+
 # ---- N DEGENERATION AND NCAS DIODE (ROW B) ----------------------------------
 
 # XN: shared drain strip up to the input sources and across to MBNT
@@ -294,8 +302,8 @@ foreach x {-4.29 4.29} side {-1 1} {
     hwire metal2 [expr {$yB + 0.45}] $x [expr {$side * $ringX}]
 }
 
-set left [gatebus $yB 0.85 1 -$xSen -0.165 -2.145 4 $padN]
-set right [gatebus $yB 0.85 -1 0.165 $xSen 2.145 4 $padN]
+set left [gatebus $yB $hwB 1 -$xSen -0.165 -2.145 4 $padN]
+set right [gatebus $yB $hwB -1 0.165 $xSen 2.145 4 $padN]
 stack -$xSen $left
 stack $xSen $right
 

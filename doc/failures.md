@@ -35,11 +35,19 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   cascode bias diodes twice as wide (45.1 dB), the cascodes 1.5 times as wide (45.6 dB), and the
   cascodes 1.5 times with the degeneration 1.2 times as wide (46.6 dB, 20.0 uA at tt against
   16.8, common-mode gain -11.3 dB or better, 8.7 tau at ss_cold). The last meets the 46 dB
-  margin but needs amp1 redrawn with cascode rows half as long again, and costs about 6 uW;
-  it is not drawn yet, and the case stays in `signoff/pending`. With the degeneration 1.47
-  times as wide as well it reads 47.2 dB at 23.9 uA. The locked 40 dB row holds, and the
-  small-signal gain there is 52.7 dB. After the redraw of int1 (amp1 extracted, output wiring
-  96 fF) `make crossings` reads 44.9 dB there.
+  margin and costs about 6 uW. With the degeneration 1.47 times as wide as well it reads
+  47.2 dB at 23.9 uA. The locked 40 dB row holds, and the small-signal gain there is 52.7 dB.
+  After the redraw of int1 (amp1 extracted, output wiring 96 fF) `make crossings` reads
+  44.9 dB there. Fix: the third change, drawn. Rerun on the schematic with the present
+  benches, the unchanged amp1 reads 45.0 dB as before, the cascodes alone 46.4 dB and the
+  cascodes with the degeneration 47.4 dB, more than the 45.6 and 46.6 dB recorded, for a reason
+  not found; both changes are kept for the margin. The cascode and
+  degeneration fingers are made taller rather than the rows longer, so amp1 keeps its 35.6 um
+  width and int1 its wiring (amp1 35.6 x 54.7 um, int1 176.9 x 243.3 um). The extracted amp1
+  reads 47.3 dB at ff, 1.62 V, 125 C (amp1 bench alone at the four crossings), 19.9 uA at
+  tt, common-mode gain -11.2 dB or better and 8.2 tau at ss_cold. VCM sits 55-95 mV above
+  the output common mode at the three corners and 71-83 mV at the crossings, so vcmgen is
+  unchanged.
 
 ## Switches, capacitor bank and trim decoder
 
@@ -171,6 +179,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Short nfets could not share strips at their own pitch.** At 0.44 um their 0.33 um gate heads
   broke poly.2 and li.3 (882 errors). Fix: multi-finger nfets of L = 0.15 um are separate
   fingers 1 um apart.
+- **amp1's n-well broke LU.3 once its cascodes and degeneration were made taller.** The well
+  grew to 30.1 um between the contacts of its tap ring, so the P input fingers at the axis,
+  17.4 um from the ring's sides, were 15.06 um from the nearest tap contact (3 Magic errors).
+  Fix: the ring's top and bottom rows moved 0.15 um in each, 29.8 um apart. The tighter gap
+  between rows T and T0 then put SENN's two via stacks 0.48 um apart, too close for two pads
+  (met2.2); one metal2 patch now covers both.
 
 ## Mismatch benches
 
