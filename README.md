@@ -108,17 +108,17 @@ block parameters simulated at the same corner; its noise is an estimate. Every l
 every own row of `signoff/ibads.toml` is met, and both configurations end in SIGNOFF PASS. Both
 stretch rows are missed. `signoff/pending` still lists the recorded runs owed and the crossing
 case below, which CI does not run, so IBADS is not released. The datasheet is
-`doc/datasheet.md`. The table comes from the clean-clone run of commit 0fc3940; the final clean-clone run (4ae018f, which changed only the int1_ratio bench's load) met every row as well, and its transistor figures differ by up to one 256-clock window step in the mean rows (mean_corners at ss_cold, +0.4 V: 0.78 against 0 % FS) and by a few thousandths of a percent in int1_offset (0.177 against 0.178 % FS, shown).
+`doc/datasheet.md`. The table comes from the clean-clone run of commit 0fc3940; the final clean-clone run (4ae018f, which changed only the int1_ratio bench's load) met every row as well, and its transistor figures differ by up to one 256-clock window step in the mean rows (mean_corners at ss_cold, +0.4 V: 0.78 against 0 % FS) and by a few thousandths of a percent in int1_offset. After that, amp1's cascodes and degeneration were widened and amp1 redrawn; the rows marked "after the redraw" come from the amp1, amp1_vos, loop1, int1_ratio and vcmshift benches run alone at the three corners (amp1_vos at tt) on that layout. The modulator, model and ratio rows were not rerun on it.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
 | mean_typical | -2 to 2 % FS | -0.78 | tt, -0.4 V | modulator, int1 extracted |
 | mean_corners | -2 to 2 % FS | -0.78 | tt, -0.4 V (one 256-clock step; 0 in the other five runs) | modulator, int1 extracted |
 | model_agreement | -2 to 2 % FS | 1.56 | tt, -0.4 V (two 0.78 % window steps) | modulator: model and int1 extracted |
-| amp1_dm_gain | >= 40 dB | 48.7 | ff_hot (59.0 tt) | amp1, extracted |
-| amp1_cm_gain | <= 0 dB | -12.7 | ff_hot | amp1, extracted |
-| int1_cm_pm | >= 45 deg | 90.5 | ss_cold, worse of P1 and P2 | loop1, amp1 extracted, int1 wiring from its extraction |
-| int1_dm_pm | >= 45 deg | 85.8 | ff_hot, worse of P1 and P2 | loop1, as above |
+| amp1_dm_gain | >= 40 dB | 51.0 | ff_hot (59.1 tt) | amp1, extracted, after the redraw |
+| amp1_cm_gain | <= 0 dB | -11.8 | ff_hot | amp1, extracted, after the redraw |
+| int1_cm_pm | >= 45 deg | 89.3 | ss_cold, worse of P1 and P2 | loop1, amp1 extracted, int1 wiring from its extraction, after the redraw |
+| int1_dm_pm | >= 45 deg | 83.6 | ss_cold, worse of P1 and P2 | loop1, as above |
 | int2_cm_pm | >= 45 deg | 83.1 | ff_hot | loop2, schematic |
 | int2_dm_pm | >= 45 deg | 88.7 | ss_cold | loop2, schematic |
 | startup_cm | <= 100 mV | 11.5 | ss_cold, +0.4 V | modulator, int1 extracted |
@@ -135,17 +135,17 @@ case below, which CI does not run, so IBADS is not released. The datasheet is
 | decimator_bench, decimator_reset | 0 | 0, 0 | 260 words, 6817 output bits read | decimator, RTL in Icarus |
 | decimator_route, setup and hold slack | 0, >= 0 ns | 0, 306.3 ns, 0.224 ns | slow and fast corners, 5 % derate | flow, OpenROAD on sky130hd |
 | mean_corrected (own) | -1 to 1 % FS | 0.157 | ss_cold, -0.4 V (-0.12 to 0.16 over all six runs) | modulator, int1 extracted |
-| vcm_shift (own) | +-10 mV | 0.07 | ff_hot | vcmshift, int1 extracted |
-| int1_offset (own) | +-0.3 % FS | 0.177 | ss_cold (-0.06 ff_hot) | int1_ratio, int1 extracted |
-| amp1_gain_margin (own) | >= 46 dB | 48.7 | ff_hot | amp1, extracted |
-| amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, extracted |
-| amp1_current (own) | <= 25 uA | 16.8 | tt | amp1, extracted |
-| amp1_settling (own) | >= 5 tau | 7.1 | ss_cold | amp1, extracted |
-| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | -0.18 | tt | amp1_vos, extracted |
-| amp1_offset_sigma (own, reported) | | 2.03 mV | tt, 200 samples | amp1_vos, extracted |
+| vcm_shift (own) | +-10 mV | 0.07 | ff_hot | vcmshift, int1 extracted, after the redraw |
+| int1_offset (own) | +-0.3 % FS | 0.047 | ss_cold (-0.042 ff_hot) | int1_ratio, int1 extracted, after the redraw |
+| amp1_gain_margin (own) | >= 46 dB | 51.0 | ff_hot | amp1, extracted, after the redraw |
+| amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, extracted, after the redraw |
+| amp1_current (own) | <= 25 uA | 19.9 | tt | amp1, extracted, after the redraw |
+| amp1_settling (own) | >= 5 tau | 8.2 | ss_cold | amp1, extracted, after the redraw |
+| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | -0.27 | tt | amp1_vos, extracted, after the redraw |
+| amp1_offset_sigma (own, reported) | | 2.26 mV | tt, 200 samples | amp1_vos, extracted, after the redraw |
 | comparator_offset_sigma (own) | <= 10 mV | 4.3 | tt, 8 samples | comparator_offset, schematic |
 | comparator_hysteresis (own) | +-10 mV | 4.1 | tt, 8 samples | comparator_offset, schematic |
-| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.085 to 0.026 | tt, 8 samples | int1_ratio, int1 extracted |
+| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.118 to 0.048 | tt, 8 samples | int1_ratio, int1 extracted, after the redraw |
 | amp2 rows (own) | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | amp2, schematic |
 | range_b_settling (own) | >= 10 tau | 25.5 | ss_cold, 0.8 V common mode | settle, schematic |
 | range_b_floor (own) | <= 100 ppm | 1.85 | ff_hot, 1.2 V common mode | settle, schematic |
@@ -165,7 +165,7 @@ wiring had raised it from 50.5 uW on the schematic. The own rows mean_near_full_
 mean_range_b are in `make modulator-sweep`, not run on this revision.
 
 The first integrator is drawn whole in Magic (`layout/int1.tcl`, amp1 from `layout/amp1.tcl`):
-176.9 x 237.0 um. Each side's Cf1 is one block of 80 units 0.84 um apart on one bottom plate,
+176.9 x 243.3 um. Each side's Cf1 is one block of 80 units 0.84 um apart on one bottom plate,
 with its top-plate straps over that plate. Between the two blocks a core holds Cs_A, Cr1 and
 Cs_X, side P left of the axis and side N as its point image, each half point-symmetric about its
 centre, so the three share one centroid; Cs_X's three 1 x 1 um units sit in the half's two
@@ -174,15 +174,15 @@ their nets leave the array: reset, transfer and common-mode refresh gates beside
 input, range and DAC gates between it and the trim row, the floating short under the core
 between the right plates' risers. Metal2 bands above and below the array join the nets. Every
 right-plate and summing line has a supply line beside it, the phase lines run between VDD and
-VCM or VSS, and no P line runs beside an N line without a shield. amp1 alone is 35.6 x 48.4 um
+VCM or VSS, and no P line runs beside an N line without a shield. amp1 alone is 35.6 x 54.7 um
 with interdigitated input pairs.
 
 The wiring from the extraction (`make wiring`, `layout/wiring.py`), against the first drawing:
 
 | net or pair | this layout, fF | first drawing, fF |
 |---|---|---|
-| SUMP / SUMN outside Cf1 | 80.4 / 80.4 | 266.5 / 273.2 |
-| X1P / X1N outside Cf1 | 94.7 / 97.6 | 307.5 / 304.8 |
+| SUMP / SUMN outside Cf1 | 80.7 / 80.7 | 266.5 / 273.2 |
+| X1P / X1N outside Cf1 | 100.6 / 103.6 | 307.5 / 304.8 |
 | RPP / RPN | 169.5 / 171.1 | 295.6 / 297.0 |
 | SUMP-SUMN, RPP-RPN, X1P-X1N | 1.9, 9.9, 3.6 | 67.7, 46.2, 47.6 |
 | twelve phase lines, sum | 531 | 1348 |
@@ -209,10 +209,13 @@ on this revision's layout unless an item says otherwise.
   at ss, 1.98 V, -40 C; ff, 1.62 V, 125 C; ss devices with low res and cap; ff devices with high
   res and cap; amp1 and int1 extracted): run before P1's pull-up was restored. Every row holds
   except amp1's gain over its swing at ff, 1.62 V, 125 C, 44.9 dB against the own 46 dB margin
-  (the locked 40 dB holds), listed in `signoff/pending` with three attempts, and
-  `comparator_sign` at ss, 1.98 V, -40 C, where the slow P1 edge of that clock generator left
-  the comparator's bench without a figure. The comparator rows were then met at tt, ss_cold and
-  ff_hot with P1's strong pull-up; the crossings were not rerun after it. amp2 draws 5.71 uA
+  (the locked 40 dB holds), and `comparator_sign` at ss, 1.98 V, -40 C, where the slow P1 edge
+  of that clock generator left the comparator's bench without a figure. The comparator rows
+  were then met at tt, ss_cold and ff_hot with P1's strong pull-up. amp1 was then redrawn with
+  its cascodes 1.5 and its degeneration 1.2 times as wide, and the amp1 bench alone at the four
+  crossings reads 47.3 dB at ff, 1.62 V, 125 C on the extracted amp1 (58.5 dB or more at the
+  other three, common-mode gain -11.2 dB or better, 15.5 to 24.8 uA). The other benches of the
+  crossings were not rerun after either change. amp2 draws 5.71 uA
   with ff devices and high res and cap, over its 5 uA budget, which is judged at tt only.
 - `make settle-sweep` (both ranges at input common modes 0.6, 0.8 and 1.2 V at every corner,
   schematic bank, left plates started at the input common mode): every case is measured. Range
@@ -251,10 +254,10 @@ the last clean-clone run.
 - Both amplifiers are the self-biased "new inverter" (Wang's dissertation, "Micro Power
   Delta-Sigma Analog-to-Digital Converters based on Novel Self-Biased Inverter Amplifiers",
   section V.B): shared source degeneration driven from the output common mode, lvt cascodes
-  biased by level-shifted replica stacks. The degeneration that gives -13 dB of common-mode gain
+  biased by level-shifted replica stacks. The degeneration that gives -12 dB of common-mode gain
   also caps the output current, so large steps slew; amp1 is sized for 0.4 % large-step error at
-  ss_cold. Its current spreads 3.1 times between tt (16.8 uA) and ss_cold (5.4 uA), both from
-  the `amp1` bench on the schematic.
+  ss_cold. Its current spreads 3.1 times between tt (19.9 uA) and ss_cold (6.4 uA), both from
+  the `amp1` bench on the extracted amp1.
 - The common-mode refresh capacitor meets only the amplifier gates in P1, never the floating
   right plates, so floating sampling keeps the input common mode away from the amplifier bias.
 - In P2A the left plates of each capacitor pair (sampling bank, Cr1, Cs2, Cr2) are shorted to
