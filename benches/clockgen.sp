@@ -64,13 +64,32 @@ Xwire VSS P1 P1B P1E P1EB P2A P2AB P2 P2B DP DPB DN DNB VCM ibads_wires
 Cwp1d P1D 0 10f
 Cwp1db P1DB 0 10f
 
+* BREAKPOINTS
+* Each source's corners fall 50 ps apart through a window after a CLK edge, so that no step
+* there exceeds about 25 ps (ngspice cuts the step to a tenth at each breakpoint), and steps
+* elsewhere are left to the truncation error under a 1 ns ceiling. A rising edge's window runs
+* 28 ns: P2 falls, P1 rises and the latch holds the decision 7 ns after it, and P1D and the DAC lines
+* settle 24 ns after it at ss_cold. A falling edge's runs 17 ns: P2 is on 14 ns after it at
+* ss_cold. The first rising edge falls in the reset and has none.
+.param bks = 50p
+.param bkr = 28n
+.param bkf = 17n
+Vbk1 BK1 0 pulse(0 1 {10n + period/2} {bks} {bks} {bks} {4*bks} {bkf/(4*bks)})
+Vbk2 BK2 0 pulse(0 1 {10n + period} {bks} {bks} {bks} {4*bks} {bkr/(4*bks)})
+Vbk3 BK3 0 pulse(0 1 {10n + 3*period/2} {bks} {bks} {bks} {4*bks} {bkf/(4*bks)})
+Vbk4 BK4 0 pulse(0 1 {10n + 2*period} {bks} {bks} {bks} {4*bks} {bkr/(4*bks)})
+Rbk1 BK1 0 1k
+Rbk2 BK2 0 1k
+Rbk3 BK3 0 1k
+Rbk4 BK4 0 1k
+
 .save v(VDD) v(CLK) v(P1) v(P1B) v(P1E) v(P1EB) v(P1D) v(P1DB) v(P2A) v(P2AB) v(P2) v(P2B)
-+ v(DP) v(DPB) v(DN) v(DNB) v(BS) i(Vddc)
++ v(DP) v(DPB) v(DN) v(DNB) v(BS) v(X2P) v(X2N) i(Vddc)
 .options method=gear maxord=2 klu
 
 .control
 set num_threads=1
-tran 20p 860n
+tran 20p 860n 0 1n
 let vd = v(VDD)[length(v(VDD)) - 1]
 let lo = 0.1 * vd
 let hi = 0.9 * vd
@@ -213,6 +232,41 @@ end
 if ivdd lt 0
   let power_uw = -1e6 * ivdd * vd
   echo "power_uw = $&power_uw"
+end
+
+* DECISIONS
+* The loop's two decisions after the reset (CLK rising at t0 and te): x2 at the CLK edge, which
+* holds until P1 rises, against the latched bit 30 ns later. A bit that disagrees with x2's sign where |x2| exceeds 5 mV
+* (the comparator's hysteresis and offset) is counted.
+let x2d = v(X2P) - v(X2N)
+let dec_bad = 0
+let dec_ok = 1
+let x2min = 1
+let k = 1
+while k lt 3
+  let tk = 10n + k * 390.625n
+  let tb = tk + 30n
+  let x2k = -10
+  let bk = -1
+  meas tran x2k find x2d at=$&tk
+  meas tran bk find v(BS) at=$&tb
+  if (x2k eq -10) or (bk lt 0)
+    let dec_ok = 0
+  else
+    if abs(x2k) lt x2min
+      let x2min = abs(x2k)
+    end
+    if (abs(x2k) gt 5m) and ((x2k gt 0) ne (bk gt mid))
+      let dec_bad = dec_bad + 1
+    end
+  end
+  let k = k + 1
+end
+if dec_ok
+  let decision_errors = dec_bad
+  let decision_x2_min_mv = 1000 * x2min
+  echo "decision_errors = $&decision_errors"
+  echo "decision_x2_min_mv = $&decision_x2_min_mv"
 end
 .endc
 .end
