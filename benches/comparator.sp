@@ -45,11 +45,31 @@ Cdpb DPB 0 50f
 Cdn DN 0 50f
 Cdnb DNB 0 50f
 
+* BREAKPOINTS
+* Corners 50 ps apart through the first 15 ns after each CLK rise, where P1 rises (5.5 ns at
+* ss_cold) and the comparator decides, so that no step there exceeds about 25 ps (ngspice cuts
+* the step to a tenth at each breakpoint); elsewhere the truncation error sets the step under a
+* 1 ns ceiling. decision_ns is read inside these windows; the sign is read as a level.
+.param bks = 50p
+.param bkw = 15n
+.subckt bkwin t0=0
+Vbk BK 0 pulse(0 1 {t0} {bks} {bks} {bks} {4*bks} {bkw/(4*bks)})
+Rbk BK 0 1k
+.ends
+Xbk0 bkwin t0={10n}
+Xbk1 bkwin t0={10n + period}
+Xbk2 bkwin t0={10n + 2*period}
+Xbk3 bkwin t0={10n + 3*period}
+Xbk4 bkwin t0={10n + 4*period}
+Xbk5 bkwin t0={10n + 5*period}
+Xbk6 bkwin t0={10n + 6*period}
+Xbk7 bkwin t0={10n + 7*period}
+
 .save v(VDD) v(P1) v(P1D) v(Q) v(QB) v(DP) v(DN) v(OUTP) v(OUTN) v(INP) v(INN)
 
 .control
 set num_threads=1
-tran 20p 3200n
+tran 20p 3200n 0 1n
 let vd = v(VDD)[length(v(VDD)) - 1]
 let mid = 0.5 * vd
 compose expect values 0 1 0 1 0 1 0 1
@@ -68,7 +88,8 @@ while k lt 8
   meas tran qv find v(Q) at=$&ts
   meas tran dpv find v(DP) at=$&ts
   meas tran dnv find v(DN) at=$&ts
-  if (tp lt 0) or (qv lt 0) or (dpv lt 0) or (dnv lt 0)
+  * -1 is left only by a failed measure; a level settles a few uV either side of a rail
+  if (tp eq -1) or (qv eq -1) or (dpv eq -1) or (dnv eq -1)
     let valid = 0
   end
   let e = expect[k]
