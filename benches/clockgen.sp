@@ -250,7 +250,7 @@ while k lt 3
   let bk = -1
   meas tran x2k find x2d at=$&tk
   meas tran bk find v(BS) at=$&tb
-  if (x2k eq -10) or (bk lt 0)
+  if (x2k eq -10) or (bk eq -1)
     let dec_ok = 0
   else
     if abs(x2k) lt x2min
