@@ -46,11 +46,11 @@ XS1 SP LP sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
 XT0 SN LN sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
 XT1 SN LN sky130_fd_pr__cap_mim_m3_1 W=19.5 L=19.5 MF=1 m=1
 * wiring from int1's extraction (make wiring): summing node outside Cf1 and right plates
-* 250 fF, output 96 fF
+* 250 fF, output 102 fF (X1P 100.6, X1N 103.6 fF outside Cf1)
 Cwp SP 0 0.25p
 Cwn SN 0 0.25p
-Cop TOP 0 96f
-Con TON 0 96f
+Cop TOP 0 102f
+Con TON 0 102f
 * DC path of the summing nodes (stands in for the common-mode refresh)
 Rbp SP VCM 1G
 Rbn SN VCM 1G

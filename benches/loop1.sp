@@ -42,11 +42,11 @@ Cln LN 0 0.23p
 Rlp LP VCM 1G
 Rln LN VCM 1G
 * wiring from int1's extraction (make wiring): summing node outside Cf1 80 fF plus the right
-* plates' 170 fF through the transfer gates; output 96 fF
+* plates' 170 fF through the transfer gates; output 102 fF (X1P 100.6, X1N 103.6 fF)
 Cwp SP 0 0.25p
 Cwn SN 0 0.25p
-Cop OP 0 96f
-Con ON 0 96f
+Cop OP 0 102f
+Con ON 0 102f
 Rbp SP VCM 1G
 Rbn SN VCM 1G
 .ends
@@ -65,14 +65,14 @@ XFN3 OP SN sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 MF=1 m=1
 XFN4 OP SN sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85 MF=1 m=1
 XMP0 SP VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 XMN0 SN VCM sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
-* summing-node and output wiring from int1's extraction: 80 and 96 fF
+* summing-node and output wiring from int1's extraction: 80 and 102 fF
 Cwp SP 0 80f
 Cwn SN 0 80f
 * next stage Cs2 0.2 pF (kit MIM) plus the output wiring
 XLP OP 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 XLN ON 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
-Cop OP 0 96f
-Con ON 0 96f
+Cop OP 0 102f
+Con ON 0 102f
 Rbp SP VCM 1G
 Rbn SN VCM 1G
 .ends

@@ -27,7 +27,11 @@ RESET = "v(xdut.rst)"
 PERIOD = 390.625e-9         # as in benches/modulator.sp, whose clock starts to rise at t = 0
 LAG_RAMP = "0.5u"           # the short run that measures P1's lag
 LAG_STOP = "2u"
-LAG_CLOCKS = 3              # last P1 rises averaged
+LAG_CLOCKS = 3              # last P1 rises, their median taken
+# The lag run's 0.1 ns step reads a fast P1 edge to about +-0.07 ns (ff_hot read 3.30 +- 0.07 ns
+# over four clocks); the decision window's 0.4 ns lead and 1.1 ns tail take that up, so only a
+# spread beyond two steps means that P1 was not yet periodic.
+LAG_SPREAD = 0.2e-9
 
 
 def run_parameters(environ=os.environ):
@@ -91,7 +95,7 @@ def p1_lag(time, clock, p1, supply):
     if np.any(clock_index < 0) or np.any(clock_rises[clock_index] < starts):
         raise BlockError("a P1 rise does not follow a CLK rise in the same period")
     lags = p1_rises - starts
-    if np.ptp(lags) > 50e-12 or not 0.5e-9 < np.median(lags) < 20e-9:
+    if np.ptp(lags) > LAG_SPREAD or not 0.5e-9 < np.median(lags) < 20e-9:
         raise BlockError(f"P1 lags of {np.round(lags * 1e9, 3)} ns")
     return float(np.median(lags))
 

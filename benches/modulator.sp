@@ -79,8 +79,9 @@ iln2 xdut.xint2.sum2n 0 {ileak}
 
 .save v(par_vin) v(par_range) v(par_ramp) v(vdd) v(clk) v(xdut.p1) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdd)
 * Gear keeps the supply current free of the trapezoidal rule's ringing. reltol = 2e-3 takes a
-* quarter off the run time; over the first 40 us at tt it kept every decision, the power within
-* 0.1 % and the integrator outputs within 3 mV of the default tolerance.
+* quarter off the run time; over the first 40 us at tt it kept the same bitstream, the power within
+* 0.1 % and the integrator outputs within 3 mV of the default tolerance (both runs without the
+* decision window, whose breakpoints set the step where the comparator decides).
 * KLU takes another quarter off with the extracted first integrator. A looser chgtol (1e-13)
 * would halve the run but lets the second integrator's 50 fF reference charge go unchecked:
 * the loop then fell into 26-clock limit cycles at tt.

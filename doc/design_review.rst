@@ -311,3 +311,56 @@ on the extracted first integrator unless a row says schematic.
      - ``range_b_settling`` 25.5 tau at ss_cold and 0.8 V (schematic); ``make settle-sweep``:
        all nine cases measured, least 24.3 tau (ss_cold, 1.2 V), floor at most 1.85 ppm in
        range B (own row ``range_b_floor``).
+
+True loop
+---------
+
+The six modulator runs of the clean-clone sign-off, the waveforms of short runs on copies of the
+modulator deck, the clockgen and comparator benches and the CI timing were read. Figures are
+from ``signoff sim`` of ``signoff/ibads.toml`` on the extracted first integrator with the
+redrawn amp1, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - H7. amp1's gain over its swing at ff, 1.62 V, 125 C read 44.9 dB against the own 46 dB
+       margin; the third recorded attempt met it on the schematic but was not drawn.
+     - medium
+     - amp1's cascodes 1.5 and its degeneration 1.2 times as wide, drawn with taller fingers
+       at the same 35.6 um width (35.6 x 54.7 um; int1 176.9 x 243.3 um).
+     - ``make crossings`` on this revision: all 18 rows met, ``amp1_gain_margin`` 47.28 dB at
+       ff, 1.62 V, 125 C (59.84 dB at the other end), amp1 24.8 uA at most (ff devices, high
+       res and cap). ``amp1`` bench at tt: 19.9 uA.
+   * - H2. In the modulator runs 23 to 38 of 258 decisions disagreed with x2's sign, by up to
+       28 mV at ff_hot: the implicit steps of about 0.1 ns damped the latch's regeneration.
+     - high
+     - Breakpoints every 0.1 ns from 0.4 ns before P1's 10 % point to 1.1 ns after it, at the
+       lag that a 2 us run of the same deck measures at the corner; the bench counts decisions
+       against x2 read as P1 starts to rise, beyond 2 mV (own row ``decision_errors``). The
+       clockgen and comparator benches resolve their decisions on 50 ps breakpoints; the
+       clockgen bench counts its two (own row ``clock_decisions``).
+     - Over 40 us at ff_hot (hand runs on copies of the deck): the 10 ns step alone 5 of 71
+       wrong; 0.1 ns breakpoints from 2.6 to 3.8 ns and 0.2 ns from 2.0 to 4.4 ns none, at no
+       added run time (5:24 against 5:35); 50 ps from 2.6 to 3.6 ns 6 wrong, since the
+       regeneration ran past the window. Full runs (``signoff sim``, tt, ss_cold and ff_hot at
+       +-0.4 V): 0 wrong in every run; each took 19.0 to 20.7 minutes on this host, eight runs
+       sharing eight cores. ``make crossings``: ``clock_decisions`` 0 at all four.
+   * - H3. Reported power and swings came from the loop of H2: 65.0-65.7 uW at tt, x1 to
+       +0.43 V at the end of P1 at ff_hot.
+     - medium
+     - Rerun on the resolved loop; x1 and x2 at the end of each phase as own figures (rows
+       ``x1_swing``, ``x2_swing``, at most 0.4 V) and power at every corner (``power_corners``,
+       reported).
+     - Same six runs: power 61.8 / 24.9 / 134.6 uW (tt / ss_cold / ff_hot, worst input), with
+       amp1's 3 uA more at tt included; largest x1 0.248 V (tt, -0.4 V), largest x2 0.069 V.
+   * - H5. The pending note on MIM mismatch (the kit's combined models give 0.47 % um /
+       sqrt(area), the shared notes 2.8 % / sqrt(W L)) was questioned by G11.
+     - none
+     - G11 is withdrawn: the note is right.
+     - No run; the note stays in ``signoff/pending`` until the README and datasheet state the
+       model set and the budgets under it.

@@ -49,10 +49,18 @@ def test_p1_lag_without_p1_fails():
 
 def test_p1_lag_spread_over_the_clocks_fails():
     time, clock, p1, supply = phase_lines(3.3e-9)
-    _, _, late, _ = phase_lines(3.5e-9)
+    _, _, late, _ = phase_lines(3.7e-9)
     last_period = time > 7 * PERIOD
     with pytest.raises(BlockError):
         modulator.p1_lag(time, clock, np.where(last_period, late, p1), supply)
+
+
+def test_p1_lag_takes_the_median_of_a_step_sized_spread():
+    time, clock, p1, supply = phase_lines(3.3e-9)
+    _, _, late, _ = phase_lines(3.43e-9)
+    last_period = time > 7 * PERIOD
+    lag = modulator.p1_lag(time, clock, np.where(last_period, late, p1), supply)
+    assert lag == pytest.approx(3.3e-9 - 0.3e-9 / 2 + 0.1 * 0.3e-9, abs=2e-12)
 
 
 # the decks

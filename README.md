@@ -207,16 +207,14 @@ on this revision's layout unless an item says otherwise.
 
 - `make crossings` (`sweeps/crossings.toml`, the project's rows on each block's shortest bench
   at ss, 1.98 V, -40 C; ff, 1.62 V, 125 C; ss devices with low res and cap; ff devices with high
-  res and cap; amp1 and int1 extracted): run before P1's pull-up was restored. Every row holds
-  except amp1's gain over its swing at ff, 1.62 V, 125 C, 44.9 dB against the own 46 dB margin
-  (the locked 40 dB holds), and `comparator_sign` at ss, 1.98 V, -40 C, where the slow P1 edge
-  of that clock generator left the comparator's bench without a figure. The comparator rows
-  were then met at tt, ss_cold and ff_hot with P1's strong pull-up. amp1 was then redrawn with
-  its cascodes 1.5 and its degeneration 1.2 times as wide, and the amp1 bench alone at the four
-  crossings reads 47.3 dB at ff, 1.62 V, 125 C on the extracted amp1 (58.5 dB or more at the
-  other three, common-mode gain -11.2 dB or better, 15.5 to 24.8 uA). The other benches of the
-  crossings were not rerun after either change. amp2 draws 5.71 uA
-  with ff devices and high res and cap, over its 5 uA budget, which is judged at tt only.
+  res and cap; amp1 and int1 extracted), run on this revision: SIGNOFF PASS, all 18 rows met,
+  5.0 minutes with two runs at a time. amp1's gain over its swing reads 47.28 dB at ff, 1.62 V,
+  125 C against the own 46 dB margin (59.84 dB at the other end), common-mode gain -11.2 dB or
+  better, 17.4 tau or more, 15.5 to 24.8 uA; int1 phase margins 83.5 deg (DM) and 91.1 deg
+  (CM) or more; comparator_sign 0 at all four, where the run before P1's strong pull-up came
+  back left it without a figure at ss, 1.98 V, -40 C; clock gaps 1.42 / 1.33 ns or more. The
+  clockgen bench's two loop decisions agree with x2 at all four. amp2 draws 5.71 uA with ff
+  devices and high res and cap, over its 5 uA budget, which is judged at tt only.
 - `make settle-sweep` (both ranges at input common modes 0.6, 0.8 and 1.2 V at every corner,
   schematic bank, left plates started at the input common mode): every case is measured. Range
   B settles to at least 24.3 time constants (ss_cold, 1.2 V) and range A to at least 36.9; the

@@ -47,7 +47,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   reads 47.3 dB at ff, 1.62 V, 125 C (amp1 bench alone at the four crossings), 19.9 uA at
   tt, common-mode gain -11.2 dB or better and 8.2 tau at ss_cold. VCM sits 55-95 mV above
   the output common mode at the three corners and 71-83 mV at the crossings, so vcmgen is
-  unchanged.
+  unchanged. `make crossings` on the revision with the drawn amp1, the decision windows and
+  P1's strong pull-up passes all 18 rows: 47.28 dB at ff, 1.62 V, 125 C.
 
 ## Switches, capacitor bank and trim decoder
 
@@ -166,6 +167,18 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   71 wrong, since the regeneration ran past it on 40 ps steps; 0.1 ns and 0.2 ns breakpoints
   over the whole regeneration left none and cost no more run time than the fixed 10 ns
   maximum step alone.
+- **The bench's P1 lag run refused ff_hot.** It read P1's rise at four clocks as 3.24 to
+  3.37 ns after CLK and held the spread to 50 ps; with a 0.1 ns step a P1 edge of about
+  0.1 ns is read to some tens of picoseconds. Fix: the median of the last three clocks, and a
+  spread of up to 0.2 ns, which the window's 0.4 ns lead and 1.1 ns tail take up.
+- **CI passed its 200 core-minutes (200.5 and 213.9 in two clean-clone runs).** The six
+  modulator runs took 137 of them, and the clockgen and comparator benches, each on a fixed
+  20 ps step through the whole run, 19 and 6.7. Fix: the clockgen bench places 50 ps
+  breakpoints through each CLK edge's switching window (28 ns after a rise, 17 ns after a
+  fall) and the comparator bench through the first 15 ns after each CLK rise, with a 1 ns step
+  ceiling elsewhere: 88-98 s a corner instead of 356-391 s, and 19-22 s instead of 116-123 s,
+  with every figure within 4 ps, 0.06 mV and 0.22 % of power at tt, ss_cold and ff_hot. The
+  modulator runs' decision window costs no time of its own (see above).
 
 ## Layout
 
