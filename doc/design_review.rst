@@ -317,8 +317,8 @@ True loop
 
 The six modulator runs of the clean-clone sign-off, the waveforms of short runs on copies of the
 modulator deck, the clockgen and comparator benches and the CI timing were read. Figures are
-from ``signoff sim`` of ``signoff/ibads.toml`` on the extracted first integrator with the
-redrawn amp1, unless a row names another run.
+from the clean-clone ``.ci/run`` of commit 42bfc87 (extracted first integrator with the redrawn
+amp1), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -348,16 +348,32 @@ redrawn amp1, unless a row names another run.
        wrong; 0.1 ns breakpoints from 2.6 to 3.8 ns and 0.2 ns from 2.0 to 4.4 ns none, at no
        added run time (5:24 against 5:35); 50 ps from 2.6 to 3.6 ns 6 wrong, since the
        regeneration ran past the window. Full runs (``signoff sim``, tt, ss_cold and ff_hot at
-       +-0.4 V): 0 wrong in every run; each took 19.0 to 20.7 minutes on this host, eight runs
-       sharing eight cores. ``make crossings``: ``clock_decisions`` 0 at all four.
+       +-0.4 V, development runs before the clean clone): 0 wrong in every run, 19.0 to
+       20.7 minutes each with eight runs sharing eight cores. Clean-clone run:
+       ``decision_errors`` 0 in all six runs, ``clock_decisions`` 0 at every corner, and 0 at
+       the four crossings (``make crossings``).
    * - H3. Reported power and swings came from the loop of H2: 65.0-65.7 uW at tt, x1 to
        +0.43 V at the end of P1 at ff_hot.
      - medium
      - Rerun on the resolved loop; x1 and x2 at the end of each phase as own figures (rows
        ``x1_swing``, ``x2_swing``, at most 0.4 V) and power at every corner (``power_corners``,
        reported).
-     - Same six runs: power 61.8 / 24.9 / 134.6 uW (tt / ss_cold / ff_hot, worst input), with
-       amp1's 3 uA more at tt included; largest x1 0.248 V (tt, -0.4 V), largest x2 0.069 V.
+     - Clean-clone run: power 61.8 / 24.9 / 134.6 uW (tt / ss_cold / ff_hot, worse input),
+       amp1's 3 uA more at tt included; ``x1_swing`` 0.246 V (tt, -0.4 V), ``x2_swing``
+       0.067 V (ss_cold, +0.4 V). The development runs of the same six cases, with the
+       extraction written in another order, gave 0.248 and 0.069 V.
+   * - H1. CI took 200.5 core-minutes against 200: the modulator runs 137 (23 minutes each),
+       the clockgen bench 19 on a fixed 20 ps step over 860 ns, vcmshift 8.5, comparator 6.7.
+     - high
+     - The clockgen bench on 50 ps breakpoints through each CLK edge's switching window and
+       the comparator bench through 15 ns after each CLK rise, a 1 ns step ceiling elsewhere;
+       the modulator's decision window placed from P1's measured lag. No row's bench was
+       shortened.
+     - Clean-clone ``.ci/run`` of 42bfc87: both configurations SIGNOFF PASS, 23.7 minutes
+       and 165.2 core-minutes on 8 cores; modulator runs 127.4 minutes in all, the longest
+       22.1; clockgen 4.3 and comparator 0.7 minutes at three corners (README, CI time).
+       Figures of the two benches moved by at most 4 ps, 0.06 mV and 0.22 % of power at tt,
+       ss_cold and ff_hot (each bench run before and after at the three corners).
    * - H5. The pending note on MIM mismatch (the kit's combined models give 0.47 % um /
        sqrt(area), the shared notes 2.8 % / sqrt(W L)) was questioned by G11.
      - none

@@ -98,71 +98,85 @@ input common modes of 0.6 and 1.2 V, which stays listed in `signoff/pending`.
 
 ## Results
 
-Figures below come from the sign-off run of `.ci/run` on a clean clone of this revision's
-layout and circuits, at tt (1.8 V, 27 C, input common mode 0.9 V), ss_cold (1.62 V, -40 C,
-1.2 V) and ff_hot (1.98 V, 125 C, 0.6 V). The first integrator, amp1 included, is drawn: every
-bench that holds it simulates its capacitance-only extraction, and the clock generator's bench
-simulates it as the generator's load. The rest of the circuit is simulated from the schematics,
-with junction areas and estimated wire loads. Model figures come from the Python model with its
-block parameters simulated at the same corner; its noise is an estimate. Every locked row and
-every own row of `signoff/ibads.toml` is met, and both configurations end in SIGNOFF PASS. Both
-stretch rows are missed. `signoff/pending` still lists the recorded runs owed and the crossing
-case below, which CI does not run, so IBADS is not released. The datasheet is
-`doc/datasheet.md`. The table comes from the clean-clone run of commit 0fc3940; the final clean-clone run (4ae018f, which changed only the int1_ratio bench's load) met every row as well, and its transistor figures differ by up to one 256-clock window step in the mean rows (mean_corners at ss_cold, +0.4 V: 0.78 against 0 % FS) and by a few thousandths of a percent in int1_offset. After that, amp1's cascodes and degeneration were widened and amp1 redrawn; the rows marked "after the redraw" come from the amp1, amp1_vos, loop1, int1_ratio and vcmshift benches run alone at the three corners (amp1_vos at tt) on that layout. The modulator, model and ratio rows were not rerun on it.
+Figures below come from the sign-off run of `.ci/run` on a clean clone of commit 42bfc87, at
+tt (1.8 V, 27 C, input common mode 0.9 V), ss_cold (1.62 V, -40 C, 1.2 V) and ff_hot (1.98 V,
+125 C, 0.6 V). The first integrator, amp1 included, is drawn: every bench that holds it
+simulates its capacitance-only extraction, and the clock generator's bench simulates it as the
+generator's load. The rest of the circuit is simulated from the schematics, with junction areas
+and estimated wire loads. The modulator runs resolve every comparator decision on 0.1 ns
+breakpoints over its window, and none of their decisions disagrees with x2's sign. Model
+figures come from the Python model with its block parameters simulated at the same corner; its
+noise is an estimate and each SNDR is one noise seed. Every locked row and every own row of
+`signoff/ibads.toml` is met, and both configurations end in SIGNOFF PASS. Both stretch rows are
+missed. `signoff/pending` still lists the recorded runs owed and the review faults not built
+yet, so IBADS is not released. The datasheet is `doc/datasheet.md`.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
-| mean_typical | -2 to 2 % FS | -0.78 | tt, -0.4 V | modulator, int1 extracted |
-| mean_corners | -2 to 2 % FS | -0.78 | tt, -0.4 V (one 256-clock step; 0 in the other five runs) | modulator, int1 extracted |
-| model_agreement | -2 to 2 % FS | 1.56 | tt, -0.4 V (two 0.78 % window steps) | modulator: model and int1 extracted |
-| amp1_dm_gain | >= 40 dB | 51.0 | ff_hot (59.1 tt) | amp1, extracted, after the redraw |
-| amp1_cm_gain | <= 0 dB | -11.8 | ff_hot | amp1, extracted, after the redraw |
-| int1_cm_pm | >= 45 deg | 89.3 | ss_cold, worse of P1 and P2 | loop1, amp1 extracted, int1 wiring from its extraction, after the redraw |
-| int1_dm_pm | >= 45 deg | 83.6 | ss_cold, worse of P1 and P2 | loop1, as above |
+| mean_typical | -2 to 2 % FS | -0.78 | tt, +0.4 V (one 256-clock step) | modulator, int1 extracted |
+| mean_corners | -2 to 2 % FS | 0.78 | ss_cold, -0.4 V, and -0.78 at tt, +0.4 V (0 in the other four runs) | modulator, int1 extracted |
+| model_agreement | -2 to 2 % FS | 0.78 | ss_cold, +0.4 V (0 in the other five runs) | modulator: model and int1 extracted |
+| amp1_dm_gain | >= 40 dB | 51.0 | ff_hot (59.1 tt) | amp1, extracted |
+| amp1_cm_gain | <= 0 dB | -11.8 | ff_hot | amp1, extracted |
+| int1_cm_pm | >= 45 deg | 89.4 | ss_cold, worse of P1 and P2 | loop1, amp1 extracted, int1 wiring from its extraction |
+| int1_dm_pm | >= 45 deg | 83.7 | ss_cold, worse of P1 and P2 | loop1, as above |
 | int2_cm_pm | >= 45 deg | 83.1 | ff_hot | loop2, schematic |
 | int2_dm_pm | >= 45 deg | 88.7 | ss_cold | loop2, schematic |
-| startup_cm | <= 100 mV | 11.5 | ss_cold, +0.4 V | modulator, int1 extracted |
+| startup_cm | <= 100 mV | 10.9 | ss_cold, -0.4 V | modulator, int1 extracted |
 | startup_toggle | <= 20 us | 0 | every run | modulator, int1 extracted |
-| power | <= 80 uW | 65.7 | tt, -0.4 V (65.0 at +0.4 V) | modulator, int1 extracted |
-| power_stretch (stretch) | <= 40 uW | 65.7 | tt: missed | modulator, int1 extracted |
-| sndr | >= 70 dB | 75.7 | ff_hot (77.0 tt, 78.4 ss_cold), one noise seed | model, blocks at each corner |
-| sndr_stretch (stretch) | >= 76 dB | 75.7 | ff_hot: missed | model |
-| gain_ratio_trimmed | -0.2 to 0.2 % | 0.052 | tt, 8 samples a corner (-0.051 to 0.052 over all) | ratio, int1 extracted |
-| gain_ratio_untrimmed (reported) | | -0.27 to 0.90 | every corner, code 16 | ratio, int1 extracted |
-| csb_csa_untrimmed (own, reported) | | -0.27 to 0.89 | every corner, code 16 | ratio, int1 extracted |
+| power | <= 80 uW | 61.8 | tt, +0.4 V (61.8 at -0.4 V) | modulator, int1 extracted |
+| power_stretch (stretch) | <= 40 uW | 61.8 | tt: missed | modulator, int1 extracted |
+| sndr | >= 70 dB | 75.5 | ff_hot (76.7 tt, 78.7 ss_cold), one noise seed | model, blocks at each corner |
+| sndr_stretch (stretch) | >= 76 dB | 75.5 | ff_hot: missed | model |
+| gain_ratio_trimmed | -0.2 to 0.2 % | 0.064 | tt, 8 samples a corner (-0.043 to 0.064 over all) | ratio, int1 extracted |
+| gain_ratio_untrimmed (reported) | | -0.26 to 0.92 | every corner, code 16 | ratio, int1 extracted |
+| csb_csa_untrimmed (own, reported) | | -0.26 to 0.91 | every corner, code 16 | ratio, int1 extracted |
 | trim_step | <= 0.3 % | 0.284 | tt, 8 samples | ratio, int1 extracted |
 | trim_range | >= 3.5 % | 4.01 | tt, 8 samples | ratio, int1 extracted |
-| decimator_bench, decimator_reset | 0 | 0, 0 | 260 words, 6817 output bits read | decimator, RTL in Icarus |
+| decimator_bench, decimator_reset | 0 | 0, 0 | RTL in Icarus | decimator |
 | decimator_route, setup and hold slack | 0, >= 0 ns | 0, 306.3 ns, 0.224 ns | slow and fast corners, 5 % derate | flow, OpenROAD on sky130hd |
-| mean_corrected (own) | -1 to 1 % FS | 0.157 | ss_cold, -0.4 V (-0.12 to 0.16 over all six runs) | modulator, int1 extracted |
-| vcm_shift (own) | +-10 mV | 0.07 | ff_hot | vcmshift, int1 extracted, after the redraw |
-| int1_offset (own) | +-0.3 % FS | 0.047 | ss_cold (-0.042 ff_hot) | int1_ratio, int1 extracted, after the redraw |
-| amp1_gain_margin (own) | >= 46 dB | 51.0 | ff_hot | amp1, extracted, after the redraw |
-| amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, extracted, after the redraw |
-| amp1_current (own) | <= 25 uA | 19.9 | tt | amp1, extracted, after the redraw |
-| amp1_settling (own) | >= 5 tau | 8.2 | ss_cold | amp1, extracted, after the redraw |
-| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | -0.27 | tt | amp1_vos, extracted, after the redraw |
-| amp1_offset_sigma (own, reported) | | 2.26 mV | tt, 200 samples | amp1_vos, extracted, after the redraw |
+| mean_corrected (own) | -1 to 1 % FS | 0.128 | ss_cold, -0.4 V (-0.093 to 0.128 over all six runs) | modulator, int1 extracted |
+| decision_errors (own) | 0 | 0 | all six runs | modulator, int1 extracted |
+| x1_swing (own) | <= 0.4 V | 0.246 | tt, -0.4 V (0.207 to 0.246 over the six runs) | modulator, int1 extracted |
+| x2_swing (own) | <= 0.4 V | 0.067 | ss_cold, +0.4 V (0.052 to 0.067) | modulator, int1 extracted |
+| power_corners (own, reported) | | 24.9 / 61.8 / 134.6 uW | ss_cold / tt / ff_hot, worse input | modulator, int1 extracted |
+| vcm_shift (own) | +-10 mV | 0.07 | ff_hot | vcmshift, int1 extracted |
+| int1_offset (own) | +-0.3 % FS | 0.047 | ss_cold (-0.042 ff_hot) | int1_ratio, int1 extracted |
+| amp1_gain_margin (own) | >= 46 dB | 51.0 | ff_hot (47.3 at ff, 1.62 V, 125 C in `make crossings`) | amp1, extracted |
+| amp1_offset (own) | +-0.8 mV | 0 | every corner | amp1, extracted |
+| amp1_current (own) | <= 25 uA | 19.9 | tt | amp1, extracted |
+| amp1_settling (own) | >= 5 tau | 8.2 | ss_cold | amp1, extracted |
+| amp1_offset_mismatch (own) | mean of 200 samples within +-0.8 mV | -0.27 | tt | amp1_vos, extracted |
+| amp1_offset_sigma (own, reported) | | 2.26 mV | tt, 200 samples | amp1_vos, extracted |
 | comparator_offset_sigma (own) | <= 10 mV | 4.3 | tt, 8 samples | comparator_offset, schematic |
 | comparator_hysteresis (own) | +-10 mV | 4.1 | tt, 8 samples | comparator_offset, schematic |
-| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.118 to 0.048 | tt, 8 samples | int1_ratio, int1 extracted, after the redraw |
+| int1_ratio_mismatch (own) | 3 sigma within +-0.2 % | -0.119 to 0.048 | tt, 8 samples | int1_ratio, int1 extracted |
 | amp2 rows (own) | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | amp2, schematic |
 | range_b_settling (own) | >= 10 tau | 25.5 | ss_cold, 0.8 V common mode | settle, schematic |
 | range_b_floor (own) | <= 100 ppm | 1.85 | ff_hot, 1.2 V common mode | settle, schematic |
 | trim_decode, comparator_sign (own) | 0 errors | 0 | every corner | trimdec, comparator |
-| clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.34, 1.30 | ff_hot (g1 counts the DAC gates) | clockgen, loaded by int1 extracted and int2 |
+| clock_gap_g1, clock_gap_g2 (own) | >= 1 ns | 1.33, 1.30 | ff_hot (g1 counts the DAC gates) | clockgen, loaded by int1 extracted and int2 |
 | clock_short_lead (own) | >= 1 ns | 1.52 | ff_hot | clockgen, as above |
 | clock_p2_width (own) | >= 175 ns | 185.0 | ss_cold | clockgen, as above |
+| clock_decisions (own) | 0 | 0 | every corner | clockgen, as above |
 | clock_power (own, reported) | | 14.2 uW | tt | clockgen, as above |
 | por_release (own) | 2 to 5 us | 2.41 to 4.32 | ff_hot to ss_cold | por, schematic, loaded by the reset gates |
 | por_slow_ramp (own) | >= 1.0 V | 1.04 | ff_hot (1.47 ss_cold) | por, schematic |
 | vcmgen_startup (own) | >= 0.6 V | 0.763 | ss_cold (0.930 tt, 1.124 ff_hot) | vcmgen_start, schematic |
 | vcmgen_recovery (own) | <= 12 us | 11.1 | ss_cold, from 0 V (8.0 from VDD) | vcmgen_preset, schematic |
 
-The redrawn first integrator brought the power at tt from 68.3 uW (first drawing) to 65.0-65.7
-uW, with the clock generator's output stages sized for the drawn load; the first drawing's
-wiring had raised it from 50.5 uW on the schematic. The own rows mean_near_full_scale and
-mean_range_b are in `make modulator-sweep`, not run on this revision.
+Against the clean-clone run of 2a80fb1 (coarse decisions, amp1 before its redraw), these
+figures moved: power at tt 65.0-65.7 to 61.8 uW, at ff_hot 146-150 to 134.2-134.6 uW and at
+ss_cold 23 to 24.9 uW (the resolved decisions take about 9 % off, amp1's 3 uA more at tt adds
+about 5 uW); x1 at the phase ends from up to 0.43 V to 0.246 V and x2 from 0.21 to 0.067 V;
+mean_corrected from 0.157 to 0.128 % FS; startup_cm from 11.5 to 10.9 mV; model_agreement from
+1.56 to 0.78 % FS; the mean rows by one 256-clock step (-0.78 % FS at tt and now 0.78 % FS at
+ss_cold, -0.4 V); the model's SNDR, which takes amp1's new figures, from 75.7 / 77.0 / 78.4 to
+75.5 / 76.7 / 78.7 dB (ff_hot / tt / ss_cold); amp1's rows as recorded after its redraw. A
+development run of the same six cases, whose extraction was written in another order, gave
+the same rows within one window step, x1 up to 0.248 V and x2 up to 0.069 V: the loop's
+trajectory follows the simulator's rounding, not only the circuit. The own rows
+mean_near_full_scale and mean_range_b are in `make modulator-sweep`, not run on this revision.
 
 The first integrator is drawn whole in Magic (`layout/int1.tcl`, amp1 from `layout/amp1.tcl`):
 176.9 x 243.3 um. Each side's Cf1 is one block of 80 units 0.84 um apart on one bottom plate,
@@ -306,15 +320,32 @@ make datasheet-plots            # doc/*.png from the last sign-off run in build/
 
 `.ci/run` installs the packages it uses, runs `make test` with an empty home folder, prints
 `signoff/pending`, and then prints its wall time and the processor time of every tool it ran.
-CI carries the six modulator runs of the locked rows; each takes 18 to 21 minutes of one core
-with the joined extraction and KLU. The `model` bench adds about 40 s a corner, the `ratio`
-bench about 1 s a sample and the decimator's flow 3.4 core-minutes. The last clean-clone run of
-`.ci/run` ended in SIGNOFF PASS for `ibads.toml` (the three planted faults caught) and SIGNOFF
-PASS for `int1.toml` (the layout fault caught), exit 0, and took 28.7 minutes and 213.9
-core-minutes: over the 200 core-minutes that CI is allowed. Its six modulator runs took 22 to
-25 minutes each, against 13 to 14 minutes for the same netlists in the clean-clone run just
-before it (17.2 minutes, 127.8 core-minutes, which failed only on `int1.toml`'s int2 load, since
-fixed). The cause of the slower run was not found; it is listed in `signoff/pending`.
+Its last clean-clone run (commit 42bfc87, this host, 8 cores) ended in SIGNOFF PASS for
+`ibads.toml` (the three planted faults caught) and SIGNOFF PASS for `int1.toml` (the layout
+fault caught), exit 0, in 23.7 minutes and 165.2 core-minutes, within the 30 minutes and 200
+core-minutes allowed. The table gives each bench's time in that run, summed over its runs from
+the first and last file times of each run's folder (`build/signoff/*/spec/BENCH/*`), one
+ngspice thread a run; the shell's processor time of 165.2 core-minutes is the figure that
+counts.
+
+| bench | runs | minutes, sum | longest run | note |
+|---|---|---|---|---|
+| modulator | 6 | 127.4 | 22.1 | sets CI's wall time; each run starts with a 2 us run for P1's lag (0.6 min) |
+| vcmshift | 3 | 7.6 | 2.7 | |
+| clockgen | 3 | 4.3 | 1.6 | 50 ps breakpoints over the edges' windows; a 20 ps step throughout took 19 |
+| settle | 6 | 4.0 | 0.7 | |
+| amp1 | 3 | 3.2 | 1.3 | and 3.7 in `int1.toml` |
+| int1_ratio | 11 | 3.2 | 0.4 | and 1.9 in `int1.toml` |
+| comparator_offset | 8 | 3.2 | 0.5 | |
+| flow | 1 | 2.8 | 2.8 | wall time; the flow runs 4 threads |
+| model | 3 | 2.1 | 0.8 | |
+| amp1_vos | 200 | 1.3 | | |
+| por, comparator, trimdec, amp2, ratio, vcmgen_preset, loop1, loop2, vcmgen_start, decimator | 55 | 3.0 | 0.3 | the comparator bench on 50 ps breakpoints: 0.7, against 6.7 on a 20 ps step |
+| planted faults | 3 | 1.6 | 1.2 | |
+
+On a 2-core host of this speed the same work would take about 83 minutes of CI's 120 (an
+estimate from these core-minutes, not a run), the six modulator runs, two at a time, about 66
+of them.
 
 ## Files
 

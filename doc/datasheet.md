@@ -49,7 +49,7 @@ capacitance, 1.62 V, -40 C, 1.2 V) and ff_hot (ff devices, low resistance and ca
 
 ## Characteristics
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 0fc3940; the final run met every row too, its means within one 256-clock window step of these) (sign-off of `signoff/ibads.toml`
+Every figure below comes from one clean-clone run of `.ci/run` (commit 42bfc87; sign-off of `signoff/ibads.toml`
 and `signoff/int1.toml`). "Extracted" means the first integrator and amp1 are simulated from
 the capacitance-only extraction of their layout, the rest of the circuit from its schematics;
 "model" means the Python model with block parameters simulated at the same corner; noise in the
@@ -58,20 +58,21 @@ the worst value over the corners and inputs that the row covers.
 
 | figure | limit | worst | where | source, bench |
 |---|---|---|---|---|
-| bitstream mean at +-half scale, range A, 256 clocks | within +-2 % FS | -0.78 % FS (0 in the other five runs) | tt, -0.4 V | extracted, modulator |
-| model mean minus transistor mean, same 256 clocks | within +-2 % FS | 1.56 % FS | tt, -0.4 V | model and extracted, modulator |
-| SNDR, -6 dBFS, 10 kHz band, range A, one noise seed | >= 70 dB | 75.7 dB (77.0 tt, 78.4 ss_cold) | ff_hot | model, model |
-| SNDR, stretch | >= 76 dB | 75.7 dB: missed | ff_hot | model, model |
-| power at 1.8 V, 27 C | <= 80 uW | 65.7 uW | tt, -0.4 V | extracted, modulator |
-| power, stretch | <= 40 uW | 65.7 uW: missed | tt | extracted, modulator |
-| start-up: integrator output common modes 20 us after a 10 us ramp | within 100 mV of final | 11.5 mV | ss_cold, +0.4 V | extracted, modulator |
+| bitstream mean at +-half scale, range A, 256 clocks | within +-2 % FS | -0.78 % FS (+0.78 at ss_cold, -0.4 V; 0 in the other four runs) | tt, +0.4 V | extracted, modulator |
+| model mean minus transistor mean, same 256 clocks | within +-2 % FS | 0.78 % FS (0 in the other five runs) | ss_cold, +0.4 V | model and extracted, modulator |
+| SNDR, -6 dBFS, 10 kHz band, range A, one noise seed | >= 70 dB | 75.5 dB (76.7 tt, 78.7 ss_cold) | ff_hot | model, model |
+| SNDR, stretch | >= 76 dB | 75.5 dB: missed | ff_hot | model, model |
+| power at 1.8 V, 27 C | <= 80 uW | 61.8 uW | tt, +0.4 V | extracted, modulator |
+| power, stretch | <= 40 uW | 61.8 uW: missed | tt | extracted, modulator |
+| power at each corner, reported | | 24.9 / 61.8 / 134.6 uW | ss_cold / tt / ff_hot, worse input | extracted, modulator |
+| start-up: integrator output common modes 20 us after a 10 us ramp | within 100 mV of final | 10.9 mV | ss_cold, -0.4 V | extracted, modulator |
 | start-up: bitstream toggles (no run over 16 clocks) after the ramp | <= 20 us | 0 us | every run | extracted, modulator |
-| amp1 differential DC gain | >= 40 dB | 48.7 dB | ff_hot | extracted, amp1 |
-| amp1 common-mode DC gain | <= 0 dB | -12.7 dB | ff_hot | extracted, amp1 |
-| int1 common-mode / differential phase margin | >= 45 deg | 90.5 / 85.8 deg | ss_cold / ff_hot | extracted amp1, int1 wiring from its extraction, loop1 |
+| amp1 differential DC gain | >= 40 dB | 51.0 dB | ff_hot | extracted, amp1 |
+| amp1 common-mode DC gain | <= 0 dB | -11.8 dB | ff_hot | extracted, amp1 |
+| int1 common-mode / differential phase margin | >= 45 deg | 89.4 / 83.7 deg | ss_cold / ss_cold | extracted amp1, int1 wiring from its extraction, loop1 |
 | int2 common-mode / differential phase margin | >= 45 deg | 83.1 / 88.7 deg | ff_hot / ss_cold | schematic, loop2 |
-| range ratio B / A against 2 after trim, 8 mismatch samples | within +-0.2 % | 0.052 % | tt, sample 7 | extracted capacitors and loop, ratio |
-| range ratio against 2 before trim (code 16), reported | | -0.27 to +0.90 % | all corners | extracted capacitors and loop, ratio |
+| range ratio B / A against 2 after trim, 8 mismatch samples | within +-0.2 % | 0.064 % | tt, sample 4 | extracted capacitors and loop, ratio |
+| range ratio against 2 before trim (code 16), reported | | -0.26 to +0.92 % | all corners | extracted capacitors and loop, ratio |
 | trim step, largest between adjacent codes, 8 samples | <= 0.3 % | 0.284 % | tt | extracted capacitors, ratio |
 | trim reach, smaller of above and below code 16, 8 samples | >= 3.5 % | 4.01 % | tt | extracted capacitors, ratio |
 | decimator: wrong or missing words against its reference | 0 | 0 | | RTL in Icarus, decimator |
@@ -83,21 +84,24 @@ Figures of the project's own design review, from the same run:
 
 | figure | limit | worst | where | source, bench |
 |---|---|---|---|---|
-| 256-clock mean corrected by int1's change over the window | within +-1 % FS | 0.157 % FS | ss_cold, -0.4 V | extracted, modulator |
+| 256-clock mean corrected by int1's change over the window | within +-1 % FS | 0.128 % FS | ss_cold, -0.4 V | extracted, modulator |
+| decisions against x2's sign beyond 2 mV, 256 clocks | 0 | 0 | every run | extracted, modulator |
+| first integrator output x1 at the phase ends, largest magnitude | <= 0.4 V | 0.246 V | tt, -0.4 V | extracted, modulator |
+| second integrator output x2 at the phase ends, largest magnitude | <= 0.4 V | 0.067 V | ss_cold, +0.4 V | extracted, modulator |
 | VCM shift between input common modes of 0.6 and 1.2 V, range B | within +-10 mV | 0.07 mV | ff_hot | extracted, vcmshift |
-| int1 offset per clock, referred to the input | within +-0.3 % FS | 0.178 % FS | ss_cold | extracted, int1_ratio |
-| Cs_A / Cr1 against 1, 3 sigma of 8 samples | within +-0.2 % | -0.085 % | tt | extracted, int1_ratio |
-| Cs_B / Cs_A at code 16 against 2, reported | | -0.27 to +0.89 % | all corners | extracted capacitors, ratio |
-| amp1 systematic offset, mean of 200 samples | within +-0.8 mV | -0.18 mV | tt | extracted, amp1_vos |
-| amp1 random offset, sigma of 200 samples, reported | | 2.03 mV | tt | extracted, amp1_vos |
-| amp1 supply current | <= 25 uA | 16.8 uA | tt | extracted, amp1 |
-| amp1 settling in the 175 ns transfer phase | >= 5 tau | 7.1 tau | ss_cold | extracted, amp1 |
+| int1 offset per clock, referred to the input | within +-0.3 % FS | 0.047 % FS | ss_cold | extracted, int1_ratio |
+| Cs_A / Cr1 against 1, 3 sigma of 8 samples | within +-0.2 % | -0.119 % | tt | extracted, int1_ratio |
+| Cs_B / Cs_A at code 16 against 2, reported | | -0.26 to +0.91 % | all corners | extracted capacitors, ratio |
+| amp1 systematic offset, mean of 200 samples | within +-0.8 mV | -0.27 mV | tt | extracted, amp1_vos |
+| amp1 random offset, sigma of 200 samples, reported | | 2.26 mV | tt | extracted, amp1_vos |
+| amp1 supply current | <= 25 uA | 19.9 uA | tt | extracted, amp1 |
+| amp1 settling in the 175 ns transfer phase | >= 5 tau | 8.2 tau | ss_cold | extracted, amp1 |
 | amp2 gain, common-mode gain, current, settling | >= 40 dB, <= -6 dB, <= 5 uA, >= 4 tau | 51.8 dB, -13.1 dB, 4.35 uA, 6.3 tau | worst corner each | schematic, amp2 |
 | comparator offset, sigma of 8 samples | <= 10 mV | 4.3 mV | tt | schematic, comparator_offset |
 | comparator hysteresis, every sample | within +-10 mV | 4.1 mV | tt | schematic, comparator_offset |
 | range B left-plate settling, 0.8 V common mode | >= 10 tau | 25.5 tau | ss_cold | schematic, settle |
 | range B left-plate static floor, 1.2 V common mode | <= 100 ppm | 1.85 ppm | ff_hot | schematic, settle |
-| clock non-overlap gaps g1 / g2 | >= 1 ns | 1.34 / 1.30 ns | ff_hot | schematic clockgen loaded by extracted int1, clockgen |
+| clock non-overlap gaps g1 / g2 | >= 1 ns | 1.33 / 1.30 ns | ff_hot | schematic clockgen loaded by extracted int1, clockgen |
 | floating short open before the input gates | >= 1 ns | 1.52 ns | ff_hot | as above |
 | transfer phase width | >= 175 ns | 185.0 ns | ss_cold | as above |
 | clock generator and reference selector power, reported | | 14.2 uW | tt | as above |
@@ -106,11 +110,11 @@ Figures of the project's own design review, from the same run:
 | reset held after the end of a 10 us supply ramp | 2 to 5 us | 2.41 to 4.32 us | ff_hot to ss_cold | schematic, por |
 | supply at the reset's release on a 1 ms ramp | >= 1.0 V | 1.04 V | ff_hot | schematic, por |
 
-Both stretch rows are missed. Not run in CI and listed in `signoff/pending`: amp1's gain over its
-swing at ff, 1.62 V, 125 C (44.9 dB against the own 46 dB margin; the locked 40 dB holds), and
-supply ramps near 100 us, on which the reset can release before the ramp ends. The ratio bench
-reads capacitances and does not see the input common mode or incomplete settling. The SNDR is
-one noise seed of the model.
+Both stretch rows are missed. `make crossings` (not in CI) meets amp1's gain over its swing at
+ff, 1.62 V, 125 C: 47.3 dB against the own 46 dB margin. Listed in `signoff/pending`: supply
+ramps near 100 us, on which the reset can release before the ramp ends, and the recorded sweeps
+not yet run on this revision. The ratio bench reads capacitances and does not see the input
+common mode or incomplete settling. The SNDR is one noise seed of the model.
 
 ## Plots
 
